@@ -1,0 +1,133 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its cause and its fix.
+Block figures were taken from block testbenches with ideal sources around the block, at
+tt, slow_cold, slow_hot and fast_cold. Those testbenches are not part of the project. The
+figures of the whole core are those of ``signoff run signoff/rocvga.toml``.
+
+Converter
+---------
+
+Trim search picked an arbitrary code
+   The spans within 0.5 dB were flat to 0.1 dB across all 16 codes, so the 10 mV
+   quantisation of the sweep decided the code. A converter built on current ratios looks
+   the same at every I0 while its window fits the vc room, which it does at 27 C and 3.3 V.
+   A fixed offset of 0.375 uA now feeds M1's drain ahead of the mirror, which puts k of the
+   expansion slightly below 1, and the DAC spans 4:1 (1.6 to 6.4 uA). The span now falls
+   by 0.2 to 0.6 dB at both ends of the code range and peaks near the middle codes.
+
+Soft clamp
+   A differential pair that compared M1's gate with a replica began to bend iexp near
+   8 I0 and let it reach 12.8 I0 at fast_cold, and with its tail taken from I0 it did not
+   clamp at small I0. It was replaced by a current comparator, an Id1/8 copy against
+   1.375 I0 from the DAC, that pulls M1's gate down through a 250 kohm gate resistor.
+
+Clamp loop rang
+   A vc step into the clamp rang for 4 to 5 cycles at about 3 MHz. A 0.22 pF Miller
+   capacitor with a 200 kohm nulling resistor damps it.
+
+Follower at Y starved
+   Once the replica current was taken off Y, the follower's shunt fell to 0.6 uA, the
+   follower device went into triode and VY moved 8 mV. The follower current was raised to
+   I0/2 and the shunt device lengthened to 8 um.
+
+Mismatch reversed the current at Y
+   With a 1:1 copy of Id1 sunk at Y, two mismatch seeds had the copy above Id1. The shunt
+   cut off, VY jumped 40 to 70 mV and the span read a false 21.6 dB. The weak-inversion
+   drain mirror (W/L 60/1) had about 6 percent sigma. The copy is now 10 percent short and
+   the mirror is W/L 30/2 over NMOS of L 4, with about 1.8 percent sigma.
+
+Id2 and VY too high
+   Id2 started at 0.25 I0 with VY at 0.77 V. The level replica is now five times M2, which
+   gives Id2 = 0.1 I0, VY near 0.67 V at tt and about 0.1 V more vc room.
+
+Gain cell
+---------
+
+Plain flipped voltage follower did not fit the supply
+   With the input common mode fixed at 1.3 V, the follower's gate node (vdd less the
+   shunt's VSG) sat above what the input device's drain allows at 3.6 V. The input device's
+   drain is now folded into an NMOS common-gate node near 0.75 V.
+
+DC imbalance at the outputs
+   The reference of the PMOS return sources sat at 1.6 V of drain against 0.5 V for the
+   steering tail, and even at L = 2 um the NMOS gave 6.6 percent of imbalance, which flows
+   into R_f. A 1:10 replica of the steering pair now sets the reference drain at the tail's
+   voltage, and the imbalance is 0.2 percent.
+
+Return replica out of saturation
+   The return cascode stack fell to 0.67 V at slow_cold and the top code. The return
+   cascodes were widened and their wells tied to their sources.
+
+Positive common-mode loop
+   The fold gates, biased from the level-referenced cascode bias, closed a loop through
+   the copies and the level resistor with +24 dB of gain. The fold gates now have a
+   diode-stack bias of their own.
+
+Local loops at 40 degrees
+   The uncompensated followers had 40 degrees of margin. 0.45 pF on each follower node, a
+   fold current of 40 uA and decoupling on the shared bias nodes give 62 degrees or more.
+
+Offset from short diode loads
+   At L = 0.45 um the kit's length mismatch gave up to 9.3 uA of differential output
+   offset over five seeds. The diode loads and the steering pair use L = 0.55 um, which
+   holds the offset within 2.3 uA at the cost of about 30 percent of the diode-node pole.
+
+Neutralisation dropped
+   Cross-coupled neutralisation capacitors raised the diode pole by 13 percent but halved
+   the steering pole at low tail current, so they were removed.
+
+V-I bias error at the lowest code
+   The fold mirrors put I_B 3.4 percent high at the lowest code. The fold node is now
+   biased at the i0 diode's voltage and the fold sink trimmed to 31.5 um, which leaves
+   0.5 percent.
+
+Output stage
+------------
+
+Folding sources at the edge of saturation
+   The cascodes' body effect ate part of the 0.4 V drop across the reference resistor, and
+   the folding sources sat 0.06 V from triode. The reference resistor is now 60 kohm.
+
+Output common mode 23 mV off at tt
+   The OTA tail, at 0.72 V of drain, was mirrored from a reference at 0.31 V, and the hv
+   NMOS at L = 1 um ran 6.6 percent high. The tail has its own diode reference at L = 2 um
+   now, and the error is 7.5 mV or less over corners.
+
+Reference cascodes out of saturation
+   A single low-voltage cascode reference could not also serve the tail. The sink and tail
+   references are separate.
+
+Common-mode margin of 63 to 65 degrees
+   A pole at the cmc node sat near the common-mode crossover. The sinks and the cmfb
+   replica loads were narrowed and the cmfb pair halved, which gives 75 degrees or more on
+   the stage alone.
+
+Integration
+-----------
+
+vga_core could not find the converter
+   The converter is wiring above evic and trim_dac and is not a listed cell, so the first
+   gain run stopped on an unknown subcircuit. Every deck now includes the converter beside
+   vga_core.
+
+A simulator line read as a figure
+   ngspice prints ``TNOM = 27.000000`` after gmin stepping, and the trim command passed it
+   on as a figure. The command now passes on only the names that the deck itself echoes.
+
+Resistor bodies on the outputs
+   The first feedback cell had no substrate pin and tied each rppd body to its output. The
+   cell now has a vss pin, and the bodies sit on the substrate as drawn silicon would.
+
+Noise
+-----
+
+The stretch row is missed at 47.9 nV/rtHz at tt, about twice the plan's estimate of
+23 nV/rtHz, because the plan counted only the translinear devices. A run of the noise
+bench's deck at tt with a per-device summary (outside CI) gives 371 nV/rtHz at the output
+at 10 MHz and maximum gain. The largest parts are each side's V-I bias sink (118 nV/rtHz),
+diode load (113) and steering device (112), then the return sources, the copies, the
+shunts and R_deg (70 to 80 each). The bias sinks' noise reaches the output because the
+folded follower passes every change of its bias current on as signal. R_deg is not shrunk
+to chase the stretch row.

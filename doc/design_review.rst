@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading and hand calculation
+against the specification. A second reading of the plan added findings 10 to 12. Each
+finding below was accepted and the plan or the circuit was changed, except where the
+table says otherwise. The last column names the run or test that covers the finding.
+Benches are those of ``signoff/rocvga.toml``. Own rows are the project's rows in that file,
+beside the locked ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The lowest gain follows the converter's floor current one for one, and the trim
+       search ranks codes by converter span alone, so it could pick a code whose gain
+       window sits above 0 dB or below 15 dB.
+     - serious
+     - The V-I stage's bias is 25 times the DAC current I0, taken from the same DAC
+       output, so the gain is the ratio iexp / I0 and the code moves the curve in vc
+       but not its level.
+     - gain bench rows gain_low and gain_high at every corner. The recorded run of the
+       lowest gain at all 16 codes is not made yet and is listed in signoff/pending.
+   * - 2
+     - Weak-inversion compression in the gain cell lifts the bottom of the gain range by
+       up to 2 dB when the diode loads run at an inversion coefficient of 0.5.
+     - serious
+     - The diode loads and the steering pair are sized for an inversion coefficient of at
+       most 0.2 at the largest currents. The lowest gain is placed near -2.5 dB.
+     - gain bench at every corner, and the gain-cell bench's current gain against the
+       steering tail.
+   * - 3
+     - The gain equation left out the V-I stage's 2/gm, which put the gain 3.5 dB under
+       the equation at tt.
+     - serious
+     - Each input device sits in a flipped voltage follower, so Gm is 1/R_deg.
+     - own row gaincell_gm (Gm * R_deg within 0.9 to 1.1 at codes 0 and 15, every corner).
+   * - 4
+     - Nothing carried M1's current away from node Y, so VY rose at high vc, M2 turned on
+       and iexp collapsed.
+     - serious
+     - A mirrored copy of Id1 is sunk at Y, and the replica that holds VY carries only the
+       mismatch.
+     - own row converter_vy (VY moves less than 10 mV over the vc sweep, every corner).
+   * - 5
+     - At the ends of vc the gain is flat below M1's turn-on, and at fast_cold with vc at the
+       supply iexp reached 85 to 160 uA, driving the steering pair into strong inversion.
+     - serious
+     - iexp is clamped at a fixed multiple of I0 a little above the gain window. The gain
+       is specified to never fall as vc rises.
+     - own rows gain_never_falls and gain_clamp, from the gain bench's sweep of vc over
+       0 to vdd at every corner.
+   * - 6
+     - The power budget was misadded and left out the reference branch of the return
+       sources.
+     - minor
+     - The budget was recounted to 1.23 mA (4.1 mW).
+     - power row at tt.
+   * - 7
+     - The noise estimate of 15 nV/rtHz was optimistic. The translinear devices' shot noise
+       referred through R_deg gives about 23 nV/rtHz at maximum gain.
+     - minor
+     - The estimate was restated. R_deg is not shrunk to chase the stretch row.
+     - noise stretch row at tt.
+   * - 8
+     - With vdd up and vddd below the NMOS threshold, every level shifter floats and the
+       code is undefined until the reset code arrives.
+     - minor
+     - Each level shifter is to be sized to power up at its bit of code 8.
+     - the level shifters and the rocvga start-up bench are not built yet (signoff/pending).
+   * - 9
+     - A free-running 50 MHz clock made the function bench take 10 to 17 minutes a corner.
+     - minor
+     - The logic is clocked only while a code is loaded, and vc takes at most 8 values.
+     - the function bench steps vc through 8 values. The CI run prints its own time.
+   * - 10
+     - slow_cold and slow_hot are one ss part, yet a search at each corner's temperature
+       gave each its own code, so the shipped part, whose code is static, could fail hot.
+     - serious
+     - The trim search runs once per part, at 27 C and 3.3 V, with the corner's process and
+       passives. slow_cold and slow_hot therefore share one code.
+     - the converter bench prints trim_code at each corner, and converter_range holds at
+       the corner's temperature with that code. A test checks that the search deck fixes
+       its temperature and supply.
+   * - 11
+     - The V-I stage's local feedback loops had no stability check, and an AC run or a
+       coarse transient would not show ringing there.
+     - serious
+     - The loop bench also breaks both flipped-voltage-follower loops, differentially and
+       in common mode, at minimum, middle and maximum gain, and their margins enter
+       pm_diff and pm_cm.
+     - loop bench rows pm_diff and pm_cm at every corner.
+   * - 12
+     - A level shifter could stick at high vdd and low vddd, and the function bench would
+       not notice because the gain law hardly depends on the code.
+     - serious
+     - The rule for the level shifters when they are built: the function bench loads codes
+       7 and then 8 and fails unless code_hv matches each, and a shifter run at ss, -40 C,
+       vdd 3.6 V and vddd 1.08 V.
+     - not built yet (signoff/pending).

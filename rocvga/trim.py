@@ -1,0 +1,103 @@
+"""Trim search: find the DAC code with the widest exponential range, then run a bench at it.
+
+    python3 -m rocvga.trim                      search only
+    python3 -m rocvga.trim DECK [--post KIND] [--split CELL:INSTANCE:NODE ...]
+                                                search, then DECK at the code found
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rocvga import netlist, post, spice, window
+
+CODES = 16
+TOLERANCE_DB = 0.5
+SEARCH = Path(__file__).with_name("search.sp")
+
+
+def search(folder):
+    """Range within TOLERANCE_DB of an exponential at each code, from one ngspice run."""
+    record = Path(folder, "search.dat")
+    record.unlink(missing_ok=True)
+    spice.run(spice.compose("rocvga trim search", spice.deck_body(SEARCH)), folder, "search")
+    curves = spice.sweeps(spice.table(record, 2))
+    if len(curves) != CODES or any(len(c) != len(curves[0]) for c in curves):
+        raise spice.SimulationError(f"search.dat holds {len(curves)} sweeps of unequal or wrong count, not {CODES}")
+    return [window.exponential(c[:, 0], c[:, 1], TOLERANCE_DB).span for c in curves]
+
+
+def best(ranges):
+    return int(np.argmax(ranges))
+
+
+def with_code(body, code):
+    """The deck's lines with its trim_code parameter set; a deck without one is refused."""
+    pattern = re.compile(r"^\s*\.param\s+trim_code\s*=\s*\S+\s*$", re.I)
+    if sum(bool(pattern.match(line)) for line in body) != 1:
+        raise spice.SimulationError("the deck must set trim_code in exactly one '.param trim_code = N' line")
+    return [f".param trim_code = {code}" if pattern.match(line) else line for line in body]
+
+
+def with_splits(body, folder, splits):
+    """The deck's body and netlist with each loop break made in a copy of the file that holds its cell."""
+    files = {"netlist": Path(spice.setting("SIGNOFF_NETLIST"))}
+    files.update(spice.included(body))
+    texts = {key: path.read_text() for key, path in files.items()}
+    for cell, instance, node in splits:
+        owners = [key for key, text in texts.items()
+                  if re.search(rf"(?im)^\s*\.subckt\s+{re.escape(cell)}\s", text)]
+        if len(owners) != 1:
+            raise spice.SimulationError(f"subcircuit {cell} is defined in {len(owners)} of the deck's files, not one")
+        texts[owners[0]] = netlist.split(texts[owners[0]], cell, instance, node)
+    body = list(body)
+    for key, text in texts.items():
+        if text != files[key].read_text():
+            copy = Path(folder, f"split_{files[key].name}")
+            copy.write_text(text)
+            if key == "netlist":
+                files["netlist"] = copy
+            else:
+                body[key] = f'.include "{copy}"'
+    return body, files["netlist"]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rocvga.trim")
+    parser.add_argument("deck", nargs="?")
+    parser.add_argument("--post", choices=sorted(post.KINDS))
+    parser.add_argument("--split", action="append", default=[], type=netlist.parse)
+    arguments = parser.parse_args(argv)
+    if (arguments.post or arguments.split) and not arguments.deck:
+        parser.error("--post and --split need a deck")
+
+    try:
+        folder = Path(spice.setting("SIGNOFF_DIR"))
+        ranges = search(folder)
+        code = best(ranges)
+        print(f"trim_code = {code}")
+        if not arguments.deck:
+            print(f"range_db = {ranges[code]:.3f}")
+            return 0
+        print(f"trim_range_db = {ranges[code]:.3f}")
+
+        deck = Path(arguments.deck)
+        title = deck.read_text().splitlines()[0]
+        body, cells = with_splits(with_code(spice.deck_body(deck), code), folder, arguments.split)
+        log = spice.run(spice.compose(title, body, cells), folder, deck.stem)
+        for name, value in spice.figures(log, spice.echoed(body)):
+            print(f"{name} = {value:.6g}")
+        if arguments.post:
+            for name, value in post.KINDS[arguments.post](folder):
+                print(f"{name} = {value:.6g}")
+    except (spice.SimulationError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
