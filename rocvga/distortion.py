@@ -2,17 +2,12 @@
 
 import numpy as np
 
+from rocvga import record
+
 
 def harmonics(time, value, frequency, count, periods):
     """Amplitudes of the first count harmonics over the last whole periods of the record."""
-    time = np.asarray(time, float)
-    value = np.asarray(value, float)
-    if time.ndim != 1 or time.shape != value.shape or len(time) < 2:
-        raise ValueError("a transient record needs matching time and value columns")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("the transient record holds a value that is not a finite number")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("the time must rise strictly")
+    time, value = record.columns(time, value, 2)
     if frequency <= 0 or periods < 1 or count < 2:
         raise ValueError("distortion needs a positive frequency, a whole period and two harmonics")
     length = periods / frequency

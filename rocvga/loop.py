@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from rocvga import record
+
 
 def return_ratio(v_forward, v_return, i_probe, i_injected):
     """Middlebrook's combination of a voltage and a current injection at one break.
@@ -21,14 +23,7 @@ def phase_margin(frequency, loop):
 
     The loop is the return ratio T of a negative-feedback loop, so the closed loop goes as
     1 / (1 + T) and the margin is 180 degrees plus the phase of T."""
-    frequency = np.asarray(frequency, float)
-    loop = np.asarray(loop, complex)
-    if frequency.ndim != 1 or frequency.shape != loop.shape or len(frequency) < 2:
-        raise ValueError("a loop record needs matching frequency and loop-gain columns")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop))):
-        raise ValueError("the loop record holds a value that is not a finite number")
-    if np.any(np.diff(frequency) <= 0):
-        raise ValueError("the frequency must rise strictly")
+    frequency, loop = record.columns(frequency, loop, 2, complex)
 
     magnitude = np.abs(loop)
     phase = np.degrees(np.unwrap(np.angle(loop)))

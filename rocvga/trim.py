@@ -1,9 +1,4 @@
-"""Trim search: find the DAC code with the widest exponential range, then run a bench at it.
-
-    python3 -m rocvga.trim                      search only
-    python3 -m rocvga.trim DECK [--post KIND] [--split CELL:INSTANCE:NODE ...]
-                                                search, then DECK at the code found
-"""
+"""Trim search for the DAC code with the widest exponential range, and a bench run at that code."""
 
 import argparse
 import re
@@ -66,7 +61,8 @@ def with_splits(body, folder, splits):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rocvga.trim")
+    parser = argparse.ArgumentParser(prog="python3 -m rocvga.trim",
+                                     description="Find the trim code, then run DECK at it if one is given.")
     parser.add_argument("deck", nargs="?")
     parser.add_argument("--post", choices=sorted(post.KINDS))
     parser.add_argument("--split", action="append", default=[], type=netlist.parse)

@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from rocvga import record
+
 
 @dataclass
 class Window:
@@ -48,14 +50,7 @@ def minimax_error(x, y):
 def widest(x, y, tolerance):
     """The contiguous run of points with the largest span of y whose best straight-line fit
     (minimax, free offset and slope) keeps every point within the tolerance."""
-    x = np.asarray(x, float)
-    y = np.asarray(y, float)
-    if x.ndim != 1 or x.shape != y.shape or len(x) < 3:
-        raise ValueError("a window needs matching one-dimensional records of at least three points")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise ValueError("the record holds a value that is not a finite number")
-    if np.any(np.diff(x) <= 0):
-        raise ValueError("the abscissa must rise strictly")
+    x, y = record.columns(x, y, 3)
     if tolerance <= 0:
         raise ValueError("the tolerance must be positive")
 

@@ -53,8 +53,9 @@ Each block is one hand-written ngspice subcircuit in `cells/`.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/rocvga.toml` (the CI run) on
-the schematic, after trim, at the corners of the locked limits: tt (3.3 V, 27 C),
+Every figure below comes from the whole `signoff run signoff/rocvga.toml` that `.ci/run`
+made in a clean clone of the commit that added this table (430 s on 8 cores), on the
+schematic, after trim, at the corners of the locked limits: tt (3.3 V, 27 C),
 slow_cold and slow_hot (ss, 3.0 V, -40 and 85 C, worst-case passives) and fast_cold (ff,
 3.6 V, -40 C, best-case passives). No block is drawn yet, so no figure comes from an
 extracted layout. The worst value over the row's corners is given.
