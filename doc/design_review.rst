@@ -95,7 +95,8 @@ beside the locked ones.
      - The loop bench also breaks both flipped-voltage-follower loops, differentially and
        in common mode, at minimum, middle and maximum gain, and their margins enter
        pm_diff and pm_cm.
-     - loop bench rows pm_diff and pm_cm at every corner.
+     - loop bench rows pm_diff and pm_cm at every corner. The local loops turned out to
+       set both worst margins (69.1 and 63.7 degrees at fast_cold).
    * - 12
      - A level shifter could stick at high vdd and low vddd, and the function bench would
        not notice because the gain law hardly depends on the code.

@@ -82,7 +82,9 @@ extracted layout. The worst value over the row's corners is given.
 | Gm x R_deg, codes 0 and 15 (own row) | gaincell | 0.9 to 1.1 | 0.989 | slow_hot |
 
 The loop margins include the gain cell's local follower loops, broken at the shunt
-devices' gates, as well as the output stage's loops, broken at the OTA outputs.
+devices' gates, as well as the output stage's loops, broken at the OTA outputs. The local
+loops set both worst margins. At fast_cold the output stage alone has 70.9 degrees
+differential and 75.9 degrees common mode.
 
 Not built yet, and listed in `signoff/pending`: the converter layout and its extraction,
 the behavioural model, the trim logic, the level shifters, the rocvga top level, the
