@@ -27,7 +27,6 @@ let sweep = vector(points) * 0.05
 let law = vector(points)
 let ends = vector(2)
 let steps = vector(8)
-let gain = vector(8)
 let k = 0
 
 * coarse small-signal law, to place the steps from -0.5 to 15.5 dB
@@ -64,7 +63,6 @@ end
 
 * eight steps of 5 us, 10 ns edges
 let steps = ends[0] + vector(8) * (ends[1] - ends[0]) / 7
-let k = 0
 let s0 = steps[0]
 let s1 = steps[1]
 let s2 = steps[2]
@@ -77,20 +75,18 @@ alter @vvc[pwl] = [ 0 $&s0 5u $&s0 5.01u $&s1 10u $&s1 10.01u $&s2 15u $&s2 15.0
 alter vvc dc = s0
 
 option maxstep = 5n
+save outp outn inp inn
 tran 1n 40u
 let swing = v(outp) - v(outn)
 let input = v(inp) - v(inn)
-while const.k < 8
-  let from = 5e-6 * const.k + 3e-6
-  let to = 5e-6 * const.k + 5e-6
-  meas tran out_pp pp swing from=$&from to=$&to
-  meas tran in_pp pp input from=$&from to=$&to
-  let const.gain[const.k] = db(out_pp / in_pp)
-  let const.k = const.k + 1
-end
-setplot const
-setscale steps
 set wr_singlescale
-wrdata steps.dat gain
+wrdata tone.dat swing input
+
+* the last 2 us of each step, for the sine fit
+setplot const
+let from = 5e-6 * vector(8) + 3e-6
+let to = 5e-6 * vector(8) + 5e-6
+setscale steps
+wrdata steps.dat from to
 .endc
 .end

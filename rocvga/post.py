@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rocvga import distortion, loop, window
+from rocvga import distortion, loop, tone, window
 from rocvga.spice import SimulationError, table
 
 CONVERTER_DB = 0.5
@@ -37,33 +37,60 @@ def largest_fall(values):
 
 
 def steps(folder):
-    data = table(Path(folder, "steps.dat"), 2)
-    vc, gain = data.T
+    """Gain of each vc step from sine fits of the output and input tones over its window."""
+    record = table(Path(folder, "tone.dat"), 3)
+    windows = table(Path(folder, "steps.dat"), 3)
+    vc, gain = windows[:, 0], []
+    for start, end in windows[:, 1:]:
+        inside = (record[:, 0] >= start) & (record[:, 0] <= end)
+        if not start < end or np.count_nonzero(inside) == 0:
+            raise SimulationError(f"the step window {start:g} to {end:g} s holds no sample of tone.dat")
+        time = record[inside, 0]
+        gain.append(20 * np.log10(tone.amplitude(time, record[inside, 1], TONE_HZ)
+                                  / tone.amplitude(time, record[inside, 2], TONE_HZ)))
+    gain = np.array(gain)
     found = window.widest(vc, gain, LAW_DB)
     return [("law_error_db", window.minimax_error(vc, gain)), ("span_db", found.span),
             ("low_db", found.low), ("high_db", found.high)]
 
 
+LOOPS = ("diff", "cm", "converter", "offset")
+MAY_BE_OPEN = ("converter_clamp_",)
+
+
 def margins(folder):
-    """Every loop record pair loop_TAG_v.dat and loop_TAG_i.dat; TAG starts with diff or cm."""
+    """Every loop record pair loop_TAG_v.dat and loop_TAG_i.dat, TAG led by a word of LOOPS.
+
+    The worst margin of each kind of loop is pm_KIND_deg. The output stage's differential
+    and common-mode loops must be there; the single-ended ones are reported when present.
+    A current clamp that is not engaged has no loop: its record's gain stays below one,
+    which is reported as open_TAG_db (the peak loop gain) and left out of the worst. Every
+    kind still needs one closed loop."""
     tags = sorted(re.fullmatch(r"loop_(.+)_v\.dat", p.name)[1] for p in Path(folder).glob("loop_*_v.dat"))
     if not any(t.startswith("diff_") for t in tags) or not any(t.startswith("cm_") for t in tags):
         raise SimulationError("the loop records hold no differential or no common-mode loop")
-    found, worst = [], {"diff": np.inf, "cm": np.inf}
+    unknown = [tag for tag in tags if tag.split("_")[0] not in LOOPS]
+    if unknown:
+        raise SimulationError(f"loop records {', '.join(unknown)} are of no known kind ({', '.join(LOOPS)})")
+    found, worst = [], {}
     for tag in tags:
-        if tag.split("_")[0] not in worst:
-            raise SimulationError(f"loop record {tag} is neither differential nor common mode")
+        kind = tag.split("_")[0]
         voltage = table(Path(folder, f"loop_{tag}_v.dat"), 5)
         current = table(Path(folder, f"loop_{tag}_i.dat"), 5)
         if voltage.shape != current.shape or np.any(voltage[:, 0] != current[:, 0]):
             raise SimulationError(f"the two runs of loop {tag} have different frequencies")
         column = lambda data, k: data[:, k] + 1j * data[:, k + 1]
         gain = loop.return_ratio(column(voltage, 1), column(voltage, 3), column(current, 1), column(current, 3))
+        if tag.startswith(MAY_BE_OPEN) and np.all(np.abs(gain) < 1):
+            found.append((f"open_{tag}_db", 20 * np.log10(np.max(np.abs(gain)))))
+            continue
         margin = loop.phase_margin(voltage[:, 0], gain)
         found += [(f"pm_{tag}_deg", margin), (f"fc_{tag}_mhz", loop.crossover(voltage[:, 0], gain) / 1e6)]
-        mode = tag.split("_")[0]
-        worst[mode] = min(worst[mode], margin)
-    return [("pm_diff_deg", worst["diff"]), ("pm_cm_deg", worst["cm"])] + found
+        worst[kind] = min(worst.get(kind, np.inf), margin)
+    closed = {tag.split("_")[0] for tag in tags}
+    if closed - set(worst):
+        raise SimulationError(f"no loop of kind {', '.join(sorted(closed - set(worst)))} is closed in the records")
+    return [(f"pm_{kind}_deg", worst[kind]) for kind in LOOPS if kind in worst] + found
 
 
 def thd(folder):

@@ -14,11 +14,11 @@ TOLERANCE_DB = 0.5
 SEARCH = Path(__file__).with_name("search.sp")
 
 
-def search(folder):
+def search(folder, deck=SEARCH):
     """Range within TOLERANCE_DB of an exponential at each code, from one ngspice run."""
     record = Path(folder, "search.dat")
     record.unlink(missing_ok=True)
-    spice.run(spice.compose("rocvga trim search", spice.deck_body(SEARCH)), folder, "search")
+    spice.run(spice.compose("rocvga trim search", spice.deck_body(deck)), folder, "search")
     curves = spice.sweeps(spice.table(record, 2))
     if len(curves) != CODES or any(len(c) != len(curves[0]) for c in curves):
         raise spice.SimulationError(f"search.dat holds {len(curves)} sweeps of unequal or wrong count, not {CODES}")
@@ -66,19 +66,28 @@ def main(argv=None):
     parser.add_argument("deck", nargs="?")
     parser.add_argument("--post", choices=sorted(post.KINDS))
     parser.add_argument("--split", action="append", default=[], type=netlist.parse)
+    parser.add_argument("--search", type=Path, default=SEARCH, help="search deck in place of the converter's own")
+    parser.add_argument("--code", type=int, choices=range(CODES), metavar="N",
+                        help="run the deck at code N and skip the search")
     arguments = parser.parse_args(argv)
     if (arguments.post or arguments.split) and not arguments.deck:
         parser.error("--post and --split need a deck")
+    if arguments.code is not None and not arguments.deck:
+        parser.error("--code needs a deck")
 
     try:
         folder = Path(spice.setting("SIGNOFF_DIR"))
-        ranges = search(folder)
-        code = best(ranges)
-        print(f"trim_code = {code}")
-        if not arguments.deck:
-            print(f"range_db = {ranges[code]:.3f}")
-            return 0
-        print(f"trim_range_db = {ranges[code]:.3f}")
+        if arguments.code is None:
+            ranges = search(folder, arguments.search)
+            code = best(ranges)
+            print(f"trim_code = {code}")
+            if not arguments.deck:
+                print(f"range_db = {ranges[code]:.3f}")
+                return 0
+            print(f"trim_range_db = {ranges[code]:.3f}")
+        else:
+            code = arguments.code
+            print(f"fixed_code = {code}")
 
         deck = Path(arguments.deck)
         title = deck.read_text().splitlines()[0]

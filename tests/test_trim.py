@@ -38,3 +38,34 @@ def test_split_lands_in_the_file_that_defines_the_cell(tmp_path, monkeypatch):
 
     with pytest.raises(spice.SimulationError):
         trim.with_splits(body, tmp_path, [("nokit", "xamp", "b")])
+
+
+def test_fixed_code_skips_the_search(tmp_path, monkeypatch, capsys):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param trim_code = 8\n.control\necho \"level = 2\"\n.endc\n.end\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "cells.spice").write_text("")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    ran = []
+    monkeypatch.setattr(trim, "search", lambda *a: pytest.fail("the search ran"))
+    monkeypatch.setattr(spice, "compose", lambda title, body, cells: "\n".join(body))
+    monkeypatch.setattr(spice, "run", lambda text, folder, name: ran.append(text) or "level = 2\n")
+    assert trim.main([str(deck), "--code", "13"]) == 0
+    assert ".param trim_code = 13" in ran[0].splitlines()
+    assert capsys.readouterr().out.split("\n")[:2] == ["fixed_code = 13", "level = 2"]
+
+
+def test_fixed_code_must_be_a_code_and_needs_a_deck():
+    for argv in (["deck.sp", "--code", "16"], ["deck.sp", "--code", "-1"], ["--code", "3"]):
+        with pytest.raises(SystemExit):
+            trim.main(argv)
+
+
+def test_search_deck_can_be_given(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    chosen = tmp_path / "block_search.sp"
+    seen = []
+    monkeypatch.setattr(trim, "search", lambda folder, deck: seen.append(deck) or [1.0] * 5 + [9.0] + [2.0] * 10)
+    assert trim.main(["--search", str(chosen)]) == 0
+    assert seen == [chosen]
+    assert capsys.readouterr().out.split() == ["trim_code", "=", "5", "range_db", "=", "9.000"]
