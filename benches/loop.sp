@@ -8,7 +8,10 @@ rocvga loop gains at minimum, middle and maximum gain after trim
 xdut vdd 0 iref vc code3 code2 code1 code0 inp inn outp outn vga_core
 vsup vdd 0 {vdd}
 iref 0 iref 10u
-xcode code3 code2 code1 code0 vdd code_pins code = {trim_code}
+vcode3 code3 0 {vdd * floor(trim_code / 8)}
+vcode2 code2 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+vcode1 code1 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+vcode0 code0 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
 vvc vc_drive 0 0
 rvc vc_drive vc 10k
 vinp inp_drive 0 {vin_cm}
@@ -30,6 +33,14 @@ vlocaln xdut.xgc.fvfn_break xdut.xgc.fvfn dc 0 ac 0
 ilocalp 0 xdut.xgc.fvfp_break dc 0 ac 0
 ilocaln 0 xdut.xgc.fvfn_break dc 0 ac 0
 
+* converter: the follower that holds y drives the shunt device at shunt_break.
+* the clamp closes through m1's gate twice, by its pull-down and by its miller
+* capacitor, so it is broken at m1's gate, where both paths meet
+vfollow xdut.xconv.xevic.shunt_break xdut.xconv.xevic.shunt dc 0 ac 0
+ifollow 0 xdut.xconv.xevic.shunt_break dc 0 ac 0
+vclamp xdut.xconv.xevic.gate_break xdut.xconv.xevic.gate dc 0 ac 0
+iclamp 0 xdut.xconv.xevic.gate_break dc 0 ac 0
+
 .control
 set wr_singlescale
 let top = @vsup[dc]
@@ -38,6 +49,9 @@ let g = 0
 let where = 0
 let cm = 0
 let phase = 0
+let run = 0
+let kind = 0
+let code_level = 0
 
 * middle gain where iexp is the geometric mean of its ends
 save @n.xdut.xgc.xiexp.nsg13_hv_nmos[ids]
@@ -134,6 +148,62 @@ while const.g < 3
     let const.where = const.where + 1
   end
   let const.g = const.g + 1
+end
+
+* converter loops at the lowest and highest code, the clamp with vc at the supply
+while const.run < 8
+  if const.run < 4
+    set code = code0
+    let const.code_level = 0
+  else
+    set code = code15
+    let const.code_level = const.top
+  end
+  alter vcode3 dc = const.code_level
+  alter vcode2 dc = const.code_level
+  alter vcode1 dc = const.code_level
+  alter vcode0 dc = const.code_level
+  let const.kind = const.run - 4 * floor(const.run / 4)
+  if const.kind < 3
+    set loop = follow
+    set vp = vfollow
+    set ip = ifollow
+    set fp = xdut.xconv.xevic.shunt_break
+    set rp = xdut.xconv.xevic.shunt
+  else
+    set loop = clamp
+    set vp = vclamp
+    set ip = iclamp
+    set fp = xdut.xconv.xevic.gate_break
+    set rp = xdut.xconv.xevic.gate
+  end
+  if const.kind = 0
+    set gain = min
+    alter vvc dc = 0
+  end
+  if const.kind = 1
+    set gain = mid
+    alter vvc dc = const.settings[1]
+  end
+  if const.kind > 1
+    set gain = max
+    alter vvc dc = const.top
+  end
+
+  alter @{$vp}[acmag] = 1
+  ac dec 20 100 10g
+  let forward = v($fp)
+  let back = v($rp)
+  wrdata loop_converter_{$loop}_{$code}_{$gain}_v.dat forward back
+  alter @{$vp}[acmag] = 0
+
+  alter @{$ip}[acmag] = 1
+  ac dec 20 100 10g
+  let probe = i($vp)
+  let injected = 1 + 0 * probe
+  wrdata loop_converter_{$loop}_{$code}_{$gain}_i.dat probe injected
+  alter @{$ip}[acmag] = 0
+  let const.run = const.run + 1
 end
 .endc
 .end
