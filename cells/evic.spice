@@ -1,17 +1,15 @@
 .subckt evic vdd vss vc iexp pdac ndac ib
 
 * gate resistor
-xrgate vc gate vss rppd w=0.5u l=480u b=0 $ 250 kohm, clamp sinks 4 uA at most
-xwgate gate vss cparasitic c=10f
+xrgate vc gate vss rppd w=0.5u l=9.29u b=47 $ 250 kohm, clamp sinks 4 uA at most; 48 legs, leff 480 um as drawn
 
 * composite pair
 xm1 drain gate y vss sg13_hv_nmos w=8u l=16u ng=2 $ kn 55 uA/V2 (w/l 0.5), long for matching
-xm2 iexp y vss vss sg13_hv_nmos w=4u l=8u $ sinks 0.1 i0, fifth of xnreflow
+xm2 iexp y vss vss sg13_hv_nmos w=4u l=8u ng=2 $ sinks 0.1 i0, fifth of xnreflow; 2 um fingers centred among its own
 
 * drain mirror
 xpdiode drain drain vdd vdd sg13_hv_pmos w=30u l=2u ng=4 $ vsg 0.84 at 40 uA, keeps xm1 saturated
 xpout iexp drain vdd vdd sg13_hv_pmos w=30u l=2u ng=4 $ 1:1
-xwdrain drain vss cparasitic c=20f
 
 * the offset source feeds the first 0.375 uA of xm1 current, so the mirror
 * copies id1 - ioff. This puts k of the expansion slightly below 1 and gives
@@ -24,25 +22,23 @@ xpoffset drain ib vdd vdd sg13_hv_pmos w=1.2u l=4u $ 1.2 dac units
 xpsink sinkref drain vdd vdd sg13_hv_pmos w=3.375u l=2u $ 0.9 of one xpdiode finger
 xnsinkref sinkref sinkref vss vss sg13_hv_nmos w=5u l=4u $ id1/8, vov 0.27
 xnsink y sinkref vss vss sg13_hv_nmos w=40u l=4u ng=8 $ 1:8, vdsat 0.2 at 35 uA
-xwy y vss cparasitic c=20f
 
 * flipped follower holding y
 xpfollow shunt pdac vdd vdd sg13_hv_pmos w=4u l=2u ng=2 $ i0/2
 xnfollow shunt bias y vss sg13_hv_nmos w=8u l=2u $ matches xnrefhigh
 xnshunt y shunt vss vss sg13_hv_nmos w=1u l=8u $ long, gate 0.5 V above y keeps xnfollow saturated
-xcshunt shunt vss cap_cmim w=18u l=18u $ 0.5 pF, dominant pole
+xcshunt shunt vss cap_cmim w=25.5u l=25.5u $ 1 pF, dominant pole, 63 degrees at fast_cold
 
 * level reference
 xpref bias pdac vdd vdd sg13_hv_pmos w=4u l=2u ng=2 $ i0/2
 xnrefhigh bias bias level vss sg13_hv_nmos w=8u l=2u $ weak inversion
-xnreflow level level vss vss sg13_hv_nmos w=20u l=8u ng=5 $ five xm2, y near vt
+xnreflow level level vss vss sg13_hv_nmos w=20u l=8u ng=10 $ five xm2, y near vt; same 2 um fingers as xm2
 
 * current clamp
 xpclamp sense drain vdd vdd sg13_hv_pmos w=3.75u l=2u $ id1/8
 xnclampref sense ndac vss vss sg13_hv_nmos w=5.5u l=4u $ 1.375 i0, id1 held below 11 i0
 xnclamp gate sense vss vss sg13_hv_nmos w=2u l=1u $ pulls the gate down through xrgate
-xcclamp sense zero cap_cmim w=12u l=12u $ 0.22 pF miller
-xrzero zero gate vss rppd w=0.5u l=385u b=0 $ 200 kohm nulling, damps the clamp step
-xwsense sense vss cparasitic c=5f
+xcclamp sense zero cap_cmim w=25.5u l=25.5u $ 1 pF miller, 69 degrees at tt code 15
+xrzero zero gate vss rppd w=0.5u l=8.92u b=39 $ 200 kohm nulling, damps the clamp step; 40 legs, leff 385 um
 
 .ends evic

@@ -71,14 +71,10 @@ xpdummy3 vdd vdd vdd vdd sg13_hv_pmos w=1u l=4u
 xpdummy4 vdd vdd vdd vdd sg13_hv_pmos w=1u l=4u
 
 * output mirror
-xnsum ndac ndac vss vss sg13_hv_nmos w=4u l=4u $ i0 1.6 to 6.4 uA, vov 0.2 to 0.38
-xncopy pdac ndac vss vss sg13_hv_nmos w=4u l=4u $ 1:1
+xnsum ndac ndac vss vss sg13_hv_nmos w=4u l=4u ng=2 $ i0 1.6 to 6.4 uA, vov 0.2 to 0.38
+xncopy pdac ndac vss vss sg13_hv_nmos w=4u l=4u ng=2 $ 1:1, fingers interleaved with xnsum
 xpdac pdac pdac vdd vdd sg13_hv_pmos w=8u l=2u ng=4 $ four i0/4 fingers, shared with evic
 xpiout iout pdac vdd vdd sg13_hv_pmos w=8u l=2u ng=4 $ 1:1 into the converter output
 xpi0 i0 pdac vdd vdd sg13_hv_pmos w=8u l=2u ng=4 $ 1:1 to the gain cell
-
-* wire loads
-xwsum ndac vss cparasitic c=10f
-xwpcas pcas vss cparasitic c=20f
 
 .ends trim_dac
