@@ -1,0 +1,164 @@
+import importlib.util
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parents[1]
+CASES = Path(__file__).parent / "cases"
+_spec = importlib.util.spec_from_file_location("records", ROOT / "scripts" / "records.py")
+records = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(records)
+
+
+# values.csv
+
+def test_values_known_answer():
+    values = records.read_values(CASES / "codes_values.csv")
+    assert values[("c0_low", "tt")] == [(-2.71251, "schematic")]
+    assert values[("c1_span", "slow_cold")] == [(20.0, "schematic")]
+    assert len(values) == 13
+    assert records.one_value(values, "c1_high", "tt") == 18.02
+    assert records.one_value(values, "c2_high", "tt") is None
+
+
+def test_values_missing_file_fails(tmp_path):
+    with pytest.raises(records.RecordError, match="no such file"):
+        records.read_values(tmp_path / "values.csv")
+
+
+def test_values_garbled_number_fails():
+    with pytest.raises(records.RecordError, match="not a number"):
+        records.read_values(CASES / "codes_values_garbled.csv")
+
+
+@pytest.mark.parametrize("text", ["", "row,where,value\nc0_low,tt,1\n", "row,where,value,unit,netlist\nc0_low,tt,1,dB\n",
+                                  "\x00\x17\x93binary"])
+def test_values_wrong_shape_fails(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(records.RecordError):
+        records.read_values(path)
+
+
+def test_one_value_refuses_two_values():
+    values = {("c0_low", "tt"): [(-2.0, "schematic"), (-3.0, "schematic")]}
+    with pytest.raises(records.RecordError, match="2 values"):
+        records.one_value(values, "c0_low", "tt")
+
+
+# the codes record
+
+def test_codes_summary_in_both_orders():
+    # at tt the lowest gain rises with the code, at slow_cold it falls
+    values = records.read_values(CASES / "codes_values.csv")
+    body, missing = records.codes_body({"codes": [0, 1], "corners": ["tt", "slow_cold"]}, values, "make codes")
+    assert missing == []
+    summary = body.split("Over the codes")[1].split("At tt")[0]
+    assert "   * - tt\n     - -2.71 to -2.31\n     - 0.40\n     - 17.88\n     - 20.33\n" in summary
+    assert "   * - slow_cold\n     - -2.60 to -1.90\n     - 0.70\n     - 16.10\n     - 18.00\n" in summary
+    assert "schematic netlist" in body
+
+
+def test_codes_missing_figure_is_recorded():
+    values = records.read_values(CASES / "codes_values.csv")
+    body, missing = records.codes_body({"codes": [0, 2], "corners": ["tt"]}, values, "make codes")
+    assert missing == [(2, "tt")]
+    assert "code 2 at tt" in body
+    assert "Not run in this record: codes 1, 3 to 15." in " ".join(body.split())
+    assert "   * - 2\n     - no figure\n     - no figure\n     - no figure\n" in body
+
+
+# table.md and the crossings record
+
+def test_table_known_answer():
+    table = records.read_table(CASES / "crossing_table.md")
+    bandwidth = table["-3 dB bandwidth at maximum gain into 0.3 pF per side"]
+    assert (bandwidth["Worst"], bandwidth["Unit"], bandwidth["Status"]) == ("41.8", "MHz", "met on the schematic")
+    assert table["V-I stage transconductance times R_deg, at codes 0 and 15"]["Status"] == "not measured"
+
+
+@pytest.mark.parametrize("text", ["", "| Row | Limit |\n|---|---|\n", "no table here\n",
+                                  "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+                                  "|---|---|---|---|---|---|---|---|\n| a | b |\n"])
+def test_table_garbled_fails(tmp_path, text):
+    path = tmp_path / "table.md"
+    path.write_text(text)
+    with pytest.raises(records.RecordError):
+        records.read_table(path)
+
+
+def test_table_missing_fails(tmp_path):
+    with pytest.raises(records.RecordError, match="no such file"):
+        records.read_table(tmp_path / "table.md")
+
+
+def test_crossings_verdicts_and_failures():
+    limits = {"spec": [
+        {"name": "bandwidth", "figure": "ac.bw_mhz", "min": 25,
+         "about": "-3 dB bandwidth at maximum gain into 0.3 pF per side"},
+        {"name": "power", "figure": "power.power_mw", "max": 6, "about": "supply power, worst gain"}]}
+    config = {"spec": [{"name": "gaincell_gm", "figure": "gaincell.gm_rdeg", "min": 0.9, "max": 1.1,
+                        "about": "V-I stage transconductance times R_deg, at codes 0 and 15"},
+                       {"name": "mismatch", "figure": "ac.bw_mhz", "samples": 30, "about": "samples"}]}
+    corner = {"name": "slow_cold_cm_high", "process": "ss", "vdd": 3.0, "temp": -40, "res": "wcs", "cap": "wcs",
+              "params": {"vddd": 1.08, "vin_cm": 1.4}}
+    plan = {"corners": [corner, {**corner, "name": "fast_hot_low"}], "present": ["ac", "gaincell"],
+            "absent": ["offset"]}
+    tables = {"slow_cold_cm_high": records.read_table(CASES / "crossing_table.md"), "fast_hot_low": None}
+    body, missing = records.crossings_body(plan, tables, config, limits, "make crossings")
+
+    assert missing == [("slow_cold_cm_high", "gaincell_gm"), ("fast_hot_low", "bandwidth"),
+                       ("fast_hot_low", "gaincell_gm")]
+    assert "     - bandwidth\n     - at least 25\n     - 41.8 MHz\n     - met on the schematic\n" in body
+    assert "not measured, see build/records/crossings/slow_cold_cm_high.log" in body
+    assert "no run, see build/records/crossings/fast_hot_low.log" in body
+    assert "- power\n" not in body and "- mismatch\n" not in body
+    assert "because they are not in the configuration yet: offset." in " ".join(body.split())
+    assert "   * - slow_cold_cm_high\n     - ss\n     - 3.0\n     - -40\n     - wcs\n     - 1.4\n" in body
+
+
+# the document and the scratch files
+
+def test_write_section_keeps_the_other_section(tmp_path):
+    document = tmp_path / "crossings.rst"
+    records.write_section(document, records.SECTIONS[1], "first crossings\n")
+    records.write_section(document, records.SECTIONS[0], "codes table\n")
+    records.write_section(document, records.SECTIONS[1], "second crossings\n")
+    text = document.read_text()
+    assert text.startswith("Recorded runs\n=============\n")
+    assert "codes table" in text and "second crossings" in text and "first crossings" not in text
+    assert text.index(records.SECTIONS[0]) < text.index("codes table") < text.index(records.SECTIONS[1])
+
+
+def test_write_section_refuses_a_document_without_it(tmp_path):
+    document = tmp_path / "crossings.rst"
+    document.write_text("Something else\n==============\n")
+    with pytest.raises(records.RecordError):
+        records.write_section(document, records.SECTIONS[0], "codes table\n")
+
+
+def test_variant_deck_drops_vin_cm_and_fixes_includes(tmp_path):
+    source = tmp_path / "benches"
+    source.mkdir()
+    deck = source / "ac.sp"
+    deck.write_text("title\n.include ../cells/core.spice\n.param trim_code = 8\n.param vin_cm = 1.3\nv1 a 0 {vin_cm}\n")
+    copy = records.variant(deck, tmp_path)
+    lines = copy.read_text().splitlines()
+    assert lines[0] == "title"
+    assert lines[1] == f'.include "{(tmp_path / "cells/core.spice").resolve()}"'
+    assert ".param trim_code = 8" in lines
+    assert not any("param vin_cm" in line for line in lines)
+
+    deck.write_text("title\n.param vin_cm = 1.3\n.param vin_cm = 1.2\n")
+    with pytest.raises(records.RecordError):
+        records.variant(deck, tmp_path)
+    deck.write_text("title\nv1 a 0 1\n")
+    assert records.variant(deck, tmp_path) == deck
+
+
+def test_toml_text_reads_back_as_the_configuration():
+    config = tomllib.loads((ROOT / "signoff/rocvga.toml").read_text())
+    assert tomllib.loads(records.toml_text(config)) == config
+    corners = {"corner": [{"name": "x", "vdd": 3.0, "temp": -40, "params": {"vddd": 1.08, "vin_cm": 1.2}}]}
+    assert tomllib.loads(records.toml_text(corners)) == corners
