@@ -1,5 +1,4 @@
 rocvga bandwidth at maximum gain after trim
-.include ../cells/converter.spice
 .include ../cells/vga_core.spice
 .include drive.spice
 .param trim_code = 8
@@ -22,13 +21,17 @@ cloadp outp 0 0.3p
 cloadn outn 0 0.3p
 
 .control
-ac dec 40 100k 2g
+* the offset loop's high-pass skirt reaches 100 kHz, so the band gain is taken at 1 MHz
+ac dec 40 10 2g
 let gain = db((v(outp) - v(outn)) / (v(inp_drive) - v(inn_drive)))
-meas ac low find gain at=100k
-let edge = low - 3
-meas ac corner when gain = edge fall = 1
+meas ac band find gain at=1meg
+let edge = band - 3
+meas ac corner when gain = edge fall = 1 from=1meg
+meas ac high_pass when gain = edge rise = 1
 let bw_mhz = corner / 1e6
-echo "gain_max_db = $&low"
+let hp_khz = high_pass / 1e3
+echo "gain_max_db = $&band"
 echo "bw_mhz = $&bw_mhz"
+echo "hp_khz = $&hp_khz"
 .endc
 .end

@@ -1,5 +1,4 @@
 rocvga converter: output current against vc after trim
-.include ../cells/converter.spice
 .include drive.spice
 .param trim_code = 8
 .param vin_cm = 1.3
@@ -28,7 +27,7 @@ set wr_singlescale
 let top = @vsup[dc]
 dc vvc 0 $&top 0.01
 let iexp = i(viexp)
-let vy = v(xconv.xevic.y)
+let vy = v(xconv.xevic_y)
 wrdata converter.dat iexp vy
 let i0 = i(vi0)
 let i0_ua = 1e6 * i0[0]

@@ -1,5 +1,4 @@
 rocvga whole core in transient: a tone through eight gain steps after trim
-.include ../cells/converter.spice
 .include ../cells/vga_core.spice
 .include drive.spice
 .param trim_code = 8

@@ -1,5 +1,4 @@
 rocvga gain at 1 MHz against vc after trim
-.include ../cells/converter.spice
 .include ../cells/vga_core.spice
 .include drive.spice
 .param trim_code = 8
@@ -22,8 +21,15 @@ cloadn outn 0 0.3p
 
 .control
 let top = @vsup[dc]
-let points = 1 + floor(top / 0.02)
-let vc = vector(points) * 0.02
+* 0.1 V steps below m1's turn-on, 20 mV above
+let points = 11 + floor((top - 1) / 0.02 + 0.5)
+let vc = vector(points) * 0.02 + 0.8
+let vc[0] = 0
+let k = 1
+while k < 10
+  let vc[k] = 0.1 * k
+  let k = k + 1
+end
 let gain = vector(points)
 let iexp = vector(points)
 let i0 = vector(points)

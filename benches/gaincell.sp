@@ -1,5 +1,4 @@
 rocvga gain cell: V-I transconductance and current gain against the steering tail
-.include ../cells/converter.spice
 .param vin_cm = 1.3
 
 * converter and bias lead, as in vga_core

@@ -1,5 +1,4 @@
 rocvga loop gains at minimum, middle and maximum gain after trim
-.include ../cells/converter.spice
 .include ../cells/vga_core.spice
 .include drive.spice
 .param trim_code = 8
@@ -36,10 +35,10 @@ ilocaln 0 xdut.xgc.fvfn_break dc 0 ac 0
 * converter: the follower that holds y drives the shunt device at shunt_break.
 * the clamp closes through m1's gate twice, by its pull-down and by its miller
 * capacitor, so it is broken at m1's gate, where both paths meet
-vfollow xdut.xconv.xevic.shunt_break xdut.xconv.xevic.shunt dc 0 ac 0
-ifollow 0 xdut.xconv.xevic.shunt_break dc 0 ac 0
-vclamp xdut.xconv.xevic.gate_break xdut.xconv.xevic.gate dc 0 ac 0
-iclamp 0 xdut.xconv.xevic.gate_break dc 0 ac 0
+vfollow xdut.xconv.xevic_shunt_break xdut.xconv.xevic_shunt dc 0 ac 0
+ifollow 0 xdut.xconv.xevic_shunt_break dc 0 ac 0
+vclamp xdut.xconv.xevic_gate_break xdut.xconv.xevic_gate dc 0 ac 0
+iclamp 0 xdut.xconv.xevic_gate_break dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -168,14 +167,14 @@ while const.run < 8
     set loop = follow
     set vp = vfollow
     set ip = ifollow
-    set fp = xdut.xconv.xevic.shunt_break
-    set rp = xdut.xconv.xevic.shunt
+    set fp = xdut.xconv.xevic_shunt_break
+    set rp = xdut.xconv.xevic_shunt
   else
     set loop = clamp
     set vp = vclamp
     set ip = iclamp
-    set fp = xdut.xconv.xevic.gate_break
-    set rp = xdut.xconv.xevic.gate
+    set fp = xdut.xconv.xevic_gate_break
+    set rp = xdut.xconv.xevic_gate
   end
   if const.kind = 0
     set gain = min

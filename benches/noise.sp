@@ -1,5 +1,4 @@
 rocvga input-referred noise at maximum gain after trim
-.include ../cells/converter.spice
 .include ../cells/vga_core.spice
 .include drive.spice
 .param trim_code = 8

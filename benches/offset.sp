@@ -1,5 +1,4 @@
 rocvga differential output offset and output common mode over vc after trim
-.include ../cells/converter.spice
 .include ../cells/vga_core.spice
 .include drive.spice
 .param trim_code = 8

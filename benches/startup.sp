@@ -1,5 +1,4 @@
 rocvga start-up from a supply ramp after trim
-.include ../cells/converter.spice
 .include ../cells/vga_core.spice
 .include drive.spice
 .param trim_code = 8

@@ -1,5 +1,4 @@
 rocvga distortion at 200 mVpp differential output and middle gain after trim
-.include ../cells/converter.spice
 .include ../cells/vga_core.spice
 .include drive.spice
 .param trim_code = 8

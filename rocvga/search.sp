@@ -6,19 +6,18 @@ rocvga trim search
 
 * converter and bias lead, in the order vga_core has them, so that a mismatch
 * sample draws the same devices here as in the benches
-.include ../cells/converter.spice
-
 xconv vdd 0 vc code3 code2 code1 code0 ib_conv iexp_out i0_out converter
 xbias vdd 0 iref vcm ib_conv ib_gc ib_ota ib_cmfb bias
-xload vdd 0 vin vin iexp i0 ib_gc sump sumn gain_cell
+
+* the gain cell's dc load on iexp and i0 is its two diodes, drawn here at its sizes
+xiexp iexp iexp 0 0 sg13_hv_nmos w=60u l=2u ng=6
+xi0 i0 i0 0 0 sg13_hv_nmos w=4u l=1u
 
 viexp iexp_out iexp 0
 vi0 i0_out i0 0
 vsup vdd 0 3.3
 iref 0 iref 10u
-vin vin 0 1.3
-vsump sump 0 1.65
-vsumn sumn 0 1.65
+vgc ib_gc vdd 0
 vota ib_ota vdd 0
 vcmfb ib_cmfb vdd 0
 

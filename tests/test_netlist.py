@@ -52,3 +52,36 @@ def test_option_form():
     assert netlist.parse("gain_cell:xshuntp:fvfp") == ("gain_cell", "xshuntp", "fvfp")
     with pytest.raises(ValueError):
         netlist.parse("gain_cell:xshuntp")
+
+
+FLAT = """.subckt converter vdd vss vc y
+X0 drain gate y vss sg13_hv_nmos ad=1p w=4u l=16u
+X1 y gate drain vss sg13_hv_nmos w=4u
++ l=16u
+X2 gate sense vss vss sg13_hv_nmos w=2u l=1u
+X3 gate vc vss rppd l=9u w=0.5u b=47
+X4 gate vss cap_cmim l=25u w=25u
+Cw1 gate vss 5e-17
+.ends converter
+"""
+
+
+def test_every_gate_on_a_net_moves_and_nothing_else():
+    moved = netlist.split(FLAT, "converter", netlist.EVERY_GATE, "gate")
+    assert "X0 drain gate_break y vss sg13_hv_nmos ad=1p w=4u l=16u" in moved
+    assert "X1 y gate_break drain vss sg13_hv_nmos w=4u l=16u" in moved
+    assert moved.count("_break") == 2
+    assert "X2 gate sense vss vss" in moved and "X3 gate vc vss rppd" in moved and "Cw1 gate vss" in moved
+
+
+@pytest.mark.parametrize("cell, net", [("converter", "drain"), ("converter", "nonet"), ("nokit", "gate")])
+def test_a_net_with_no_gate_is_an_error(cell, net):
+    with pytest.raises(ValueError):
+        netlist.split(FLAT, cell, netlist.EVERY_GATE, net)
+
+
+def test_option_takes_every_gate_only_as_the_instance():
+    assert netlist.parse("converter:*:xevic_shunt") == ("converter", "*", "xevic_shunt")
+    for option in ("*:xm1:gate", "converter:xm*:gate", "converter:*:*"):
+        with pytest.raises(ValueError):
+            netlist.parse(option)

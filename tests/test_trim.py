@@ -69,3 +69,18 @@ def test_search_deck_can_be_given(tmp_path, monkeypatch, capsys):
     assert trim.main(["--search", str(chosen)]) == 0
     assert seen == [chosen]
     assert capsys.readouterr().out.split() == ["trim_code", "=", "5", "range_db", "=", "9.000"]
+
+
+def test_search_loads_the_converter_as_the_gain_cell_does():
+    def devices(lines, names):
+        found = {}
+        for line in lines:
+            words = line.split("$")[0].split()
+            if words and words[0] in names:
+                found[words[0]] = (words[5], sorted(w for w in words[6:] if "=" in w))
+        return found
+    cell = (Path(trim.__file__).parents[1] / "cells/gain_cell.spice").read_text().splitlines()
+    search = devices(spice.deck_body(trim.SEARCH), {"xiexp", "xi0"})
+    assert search == devices(cell, {"xiexp", "xi0"})
+    assert search["xiexp"][0] == "sg13_hv_nmos" and "w=60u" in search["xiexp"][1]
+    assert "xiexp iexp iexp 0 0 sg13_hv_nmos w=60u l=2u ng=6" in spice.deck_body(trim.SEARCH)
