@@ -27,11 +27,16 @@ let gain = db((v(outp) - v(outn)) / (v(inp_drive) - v(inn_drive)))
 meas ac band find gain at=1meg
 let edge = band - 3
 meas ac corner when gain = edge fall = 1 from=1meg
-meas ac high_pass when gain = edge rise = 1
 let bw_mhz = corner / 1e6
-let hp_khz = high_pass / 1e3
 echo "gain_max_db = $&band"
 echo "bw_mhz = $&bw_mhz"
-echo "hp_khz = $&hp_khz"
+meas ac floor find gain at=10
+if floor < edge
+  meas ac high_pass when gain = edge rise = 1
+  let hp_khz = high_pass / 1e3
+  echo "hp_khz = $&hp_khz"
+else
+  echo "no high-pass corner above 10 Hz"
+end
 .endc
 .end

@@ -42,6 +42,57 @@ Id2 and VY too high
    Id2 started at 0.25 I0 with VY at 0.77 V. The level replica is now five times M2, which
    gives Id2 = 0.1 I0, VY near 0.67 V at tt and about 0.1 V more vc room.
 
+Converter loops at 47 and 34 degrees
+   Once the loop bench broke the converter's two local loops, the follower that holds Y
+   showed 47.4 degrees (tt, code 0, vc at the supply, crossover 2.2 MHz) and the current
+   clamp 33.9 degrees (tt, code 15, crossover near 3 MHz), with 0.5 pF on the follower's
+   shunt node and a 0.22 pF Miller capacitor in the clamp. Both capacitors are now 1 pF,
+   which gives 62.4 and 65.7 degrees at tt on the extracted converter. A 1.5 pF shunt
+   capacitor with a 0.66 pF Miller capacitor left the clamp at 57.8 degrees.
+
+Clamp loop broken in the wrong place
+   The clamp was first broken at its pull-down's gate. The Miller capacitor still closed a
+   second path from the comparator to M1's gate, so the broken loop was itself unstable
+   and its phase rose to +250 degrees, which read as a margin of 413 degrees. The loop is
+   now broken at M1's gate, where both paths meet.
+
+Idle clamp
+   At slow_cold and slow_hot with code 15, vc at 3.0 V cannot lift Id1 to the clamp level,
+   so the clamp stays open and its loop gain peaks at -18.6 and -22.6 dB. The loop bench
+   reports such a record as open, with its peak gain, and leaves it out of the margin.
+
+Layout
+------
+
+DAC sources left open in LVS
+   The unit sources' drains were not joined to their cascodes' sources. A Metal1 strap
+   between the two strips joins them.
+
+MIM areas in LVS
+   The schematic's follower and Miller capacitors grew to 1 pF while the layout still drew
+   the old sizes. Both are drawn at 25.5 um now.
+
+Metal3 notches
+   Stubs of 0.3 um between 0.4 um pads only 0.6 um apart left eight M3.b notches. The stubs
+   are now as wide as the pads.
+
+Centroid broken vertically
+   The rows of one matched group had channels of different track counts, so unequal row
+   pitch. Every row of a group is padded to the same count.
+
+Long gate resistors
+   A straight 480 um rppd cannot be drawn, and the PCell's l is per leg. The gate and
+   nulling resistors are bent, with legs sized from the model's effective length
+   (b + 1) l + b (2 weff / kappa + ps), so that LVS and simulation see the schematic's
+   value.
+
+Trim search slowed by the extraction
+   The extracted converter has 222 devices (80 of them dummies) against about 70 in the
+   schematic, and the search took 56 s at tt on a loaded machine. The search no longer
+   instances the whole gain cell as the converter's load, only its two diodes on iexp and
+   i0, which are its whole DC load. All 16 ranges came out equal to the third decimal and
+   the search took 32 s.
+
 Gain cell
 ---------
 

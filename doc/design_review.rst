@@ -105,3 +105,64 @@ beside the locked ones.
        7 and then 8 and fails unless code_hv matches each, and a shifter run at ss, -40 C,
        vdd 3.6 V and vddd 1.08 V.
      - not built yet (signoff/pending).
+
+Review of the first landing
+---------------------------
+
+The whole core was read as built and rerun at six corners beyond the four locked ones and
+over 30 mismatch seeds with a DC offset bench. Findings 13 to 18 came from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - 30 seeds at tt, each trimmed on its own, gave up to 136 mV of differential output
+       offset (21 seeds above 20 mV), moving by up to 125 mV over vc, against a 200 mVpp
+       output. A quad offset reaches the input multiplied by I_B R_deg / (2 n Ut), about 7.
+     - serious
+     - The contributors were found first (doc/design_notes.rst, Offset). offset_loop
+       cancels the DC current error at the summing nodes.
+     - offset bench, own rows offset (every corner) and offset_mismatch (30 seeds at tt),
+       worst over vc at most 20 mV.
+   * - 14
+     - The converter's follower at Y and its current clamp are feedback loops with no
+       stability check. Once broken, they showed 47.4 and 33.9 degrees at tt.
+     - serious
+     - Both compensation capacitors are 1 pF. The loop bench breaks the follower at the
+       shunt device's gate and the clamp at M1's gate, at codes 0 and 15, the clamp with
+       vc at the supply.
+     - own row pm_converter at every corner. A clamp that cannot engage at vc = vdd
+       (code 15 at slow_cold and slow_hot) has no loop and is reported as open.
+   * - 15
+     - A transconductor alone cannot give the offset loop enough gain. At 20 uA its gm R_f
+       is 3 to 6, and the worst seed keeps 27 to 34 mV.
+     - serious
+     - An integrator drives a small degenerated injector, and its output is clamped
+       against wind-up.
+     - offset rows; own row pm_offset in the loop bench; startup row.
+   * - 16
+     - The ac bench referred the -3 dB point to the gain at 100 kHz, which would sit on the
+       offset loop's high-pass skirt and report the 4 to 6 dB point.
+     - serious
+     - The ac bench refers to the gain at 1 MHz and prints the high-pass corner
+       (ac.hp_khz).
+     - bandwidth row at slow_cold and slow_hot.
+   * - 17
+     - An injector with gm = 10 / R_f would add 7 to 10 nV/rtHz at the input.
+     - minor
+     - The injector is small (about 10 uS), which adds about 1.3 nV/rtHz.
+     - noise stretch row at tt.
+   * - 18
+     - Lowering R_deg for noise leaves the V-I stage without headroom at the lowest code:
+       at I_B = 40 uA and R_deg = 2.5 kohm a 200 mVpp input drives a shunt device to zero
+       current, which the THD row (small input at mid gain) cannot see.
+     - minor
+     - R_deg stays at or above about 3.3 kohm unless the lowest I_B is raised.
+     - own row thd_headroom: 200 mVpp input, minimum gain, code 3, the lowest code that the
+       search returned over the recorded corners and seeds.
