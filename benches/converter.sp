@@ -5,7 +5,7 @@ rocvga converter: output current against vc after trim
 
 * converter and bias lead, as in vga_core
 xconv vdd 0 vc code3 code2 code1 code0 ib_conv iexp_out i0_out converter
-xbias vdd 0 iref vcm ib_conv ib_gc ib_ota ib_cmfb bias
+xbias vdd 0 iref vcm ib_conv ib_gc ib_ota ib_cmfb ib_ofs bias
 xload vdd 0 vin vin iexp i0 ib_gc sump sumn gain_cell
 
 viexp iexp_out iexp 0
@@ -17,6 +17,7 @@ vsump sump 0 {vdd / 2}
 vsumn sumn 0 {vdd / 2}
 vota ib_ota vdd 0
 vcmfb ib_cmfb vdd 0
+vofs ib_ofs vdd 0
 xcode code3 code2 code1 code0 vdd code_pins code = {trim_code}
 
 vvc vc_drive 0 0

@@ -29,11 +29,13 @@ let steps = vector(8)
 let k = 0
 
 * coarse small-signal law, to place the steps from -0.5 to 15.5 dB
+save v(outp) v(outn) v(inp) v(inn)
 while const.k < points
   let level = const.sweep[const.k]
   alter vvc dc = level
   ac lin 1 1meg 1meg
   let const.law[const.k] = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  destroy
   let const.k = const.k + 1
 end
 setplot const

@@ -21,18 +21,19 @@ cloadn outn 0 0.3p
 
 .control
 let top = @vsup[dc]
-* 0.1 V steps below m1's turn-on, 20 mV above
-let points = 11 + floor((top - 1) / 0.02 + 0.5)
-let vc = vector(points) * 0.02 + 0.8
-let vc[0] = 0
-let k = 1
-while k < 10
+* 0.1 V steps up to 1.2 V, where the gain is flat at every corner, 20 mV above
+let points = 14 + floor((top - 1.3) / 0.02 + 0.5)
+let vc = vector(points) * 0.02 + 1.04
+let k = 0
+while k < 13
   let vc[k] = 0.1 * k
   let k = k + 1
 end
 let gain = vector(points)
 let iexp = vector(points)
 let i0 = vector(points)
+* only the ports are kept, and each point's plot is dropped, to hold memory near 40 MB
+save v(outp) v(outn) v(inp) v(inn)
 let k = 0
 while k < points
   let level = const.vc[k]
@@ -41,6 +42,7 @@ while k < points
   let const.gain[k] = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
   let const.iexp[k] = @n.xdut.xgc.xiexp.nsg13_hv_nmos[ids]
   let const.i0[k] = @n.xdut.xgc.xi0.nsg13_hv_nmos[ids]
+  destroy
   let k = k + 1
 end
 setplot const

@@ -3,13 +3,14 @@ rocvga gain cell: V-I transconductance and current gain against the steering tai
 
 * converter and bias lead, as in vga_core
 xconv vdd 0 vc code3 code2 code1 code0 ib_conv iexp i0 converter
-xbias vdd 0 iref vcm ib_conv ib_gc ib_ota ib_cmfb bias
+xbias vdd 0 iref vcm ib_conv ib_gc ib_ota ib_cmfb ib_ofs bias
 xdut vdd 0 inp inn iexp i0 ib_gc sump sumn gain_cell
 
 vsup vdd 0 {vdd}
 iref 0 iref 10u
 vota ib_ota vdd 0
 vcmfb ib_cmfb vdd 0
+vofs ib_ofs vdd 0
 vvc vc_drive 0 0
 rvc vc_drive vc 10k
 vcode3 code3 0 0

@@ -40,6 +40,10 @@ ifollow 0 xdut.xconv.xevic_shunt_break dc 0 ac 0
 vclamp xdut.xconv.xevic_gate_break xdut.xconv.xevic_gate dc 0 ac 0
 iclamp 0 xdut.xconv.xevic_gate_break dc 0 ac 0
 
+* offset loop: the filter drives the injector's gate at gate_break
+voffset xdut.xofs.gate_break xdut.xofs.gate dc 0 ac 0
+ioffset 0 xdut.xofs.gate_break dc 0 ac 0
+
 .control
 set wr_singlescale
 let top = @vsup[dc]
@@ -111,11 +115,12 @@ while const.g < 3
         let const.phase = 0
       end
 
-      * voltage run
+      * voltage run, from 1 mhz because below it the break at the ota outputs also
+      * opens the offset loop, whose integrator sets the phase there
       alter @{$vp}[acmag] = 0.5
       alter @{$vn}[acmag] = 0.5
       alter @{$vn}[acphase] = const.phase
-      ac dec 20 10k 10g
+      ac dec 20 1meg 10g
       if const.cm = 0
         let forward = v($fp) - v($fn)
         let back = v($rp) - v($rn)
@@ -131,7 +136,7 @@ while const.g < 3
       alter @{$ip}[acmag] = 0.5
       alter @{$in}[acmag] = 0.5
       alter @{$in}[acphase] = const.phase
-      ac dec 20 10k 10g
+      ac dec 20 1meg 10g
       if const.cm = 0
         let probe = (i($vp) - i($vn)) / 2
         let injected = 0.5 + 0 * probe
@@ -146,6 +151,35 @@ while const.g < 3
     end
     let const.where = const.where + 1
   end
+  let const.g = const.g + 1
+end
+
+* offset loop at minimum, middle and maximum gain
+let const.g = 0
+while const.g < 3
+  let level = const.settings[const.g]
+  alter vvc dc = level
+  if const.g = 0
+    set gain = min
+  end
+  if const.g = 1
+    set gain = mid
+  end
+  if const.g = 2
+    set gain = max
+  end
+  alter @voffset[acmag] = 1
+  ac dec 20 10 1g
+  let forward = v(xdut.xofs.gate_break)
+  let back = v(xdut.xofs.gate)
+  wrdata loop_offset_{$gain}_v.dat forward back
+  alter @voffset[acmag] = 0
+  alter @ioffset[acmag] = 1
+  ac dec 20 10 1g
+  let probe = i(voffset)
+  let injected = 1 + 0 * probe
+  wrdata loop_offset_{$gain}_i.dat probe injected
+  alter @ioffset[acmag] = 0
   let const.g = const.g + 1
 end
 

@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref vcm ib_conv ib_gc ib_ota ib_cmfb
+.subckt bias vdd vss iref vcm ib_conv ib_gc ib_ota ib_cmfb ib_ofs
 
 * reference diode
 xref iref iref vss vss sg13_hv_nmos w=8u l=2u ng=2        ; 10 uA at about 0.8 V, long l for matching
@@ -8,6 +8,7 @@ xconv ib_conv iref vss vss sg13_hv_nmos w=8u l=2u ng=2    ; drain near vdd - 1 V
 xgc ib_gc iref vss vss sg13_hv_nmos w=8u l=2u ng=2
 xota ib_ota iref vss vss sg13_hv_nmos w=8u l=2u ng=2
 xcmfb ib_cmfb iref vss vss sg13_hv_nmos w=8u l=2u ng=2
+xofs ib_ofs iref vss vss sg13_hv_nmos w=8u l=2u ng=2
 
 * vcm divider, 100 kohm each side
 xrtop vdd vcm vss rppd w=0.5u l=190u b=0                  ; 380 squares, 16.5 uA at 3.3 V

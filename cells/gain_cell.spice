@@ -7,7 +7,8 @@ xloadp fvfp ib vdd vdd sg13_hv_pmos w=40u l=1u ng=4 $ 40 ua fold current
 xloadn fvfn ib vdd vdd sg13_hv_pmos w=40u l=1u ng=4
 
 xnbiasp nbias ib vdd vdd sg13_hv_pmos w=10u l=1u
-xnbias nbias nbias vss vss sg13_hv_nmos w=8u l=1u $ 10 ua, 0.76 v
+xnbias nbias nbias nbiasr vss sg13_hv_nmos w=8u l=1u $ 10 ua
+xrnbias nbiasr vss vss rppd w=0.5u l=77u b=0 $ 39.4 kohm, as the fold sinks
 xcnbias nbias vss cap_cmim w=18u l=18u
 
 * vcasc follows level, so the steering drains sit about 0.3 v above the tail
@@ -20,11 +21,13 @@ xccasc vcasc vss cap_cmim w=26u l=26u
 * common-mode loop through the copies and the level resistor.
 xfoldbp vfold ib vdd vdd sg13_hv_pmos w=10u l=1u
 xfoldb vfold vfold vfoldr vss sg13_hv_nmos w=5u l=0.6u $ fold device at its own density
-xfoldr vfoldr vfoldr vss vss sg13_hv_nmos w=10u l=1u $ i0 diode density, fold node near v(i0)
+xfoldr vfoldr vfoldr vfoldl vss sg13_hv_nmos w=10u l=1u $ i0 diode density
+xrfoldl vfoldl vss vss rppd w=0.5u l=78u b=0 $ 40 kohm lifts the fold node 0.4 v over the sinks' degeneration
 xcfold vfold vss cap_cmim w=26u l=26u
 
 * i0 and iexp terminations
-xi0 i0 i0 vss vss sg13_hv_nmos w=4u l=1u $ 0.69 to 0.86 v over 2.5 to 6 ua
+xi0 i0 i0 i0r vss sg13_hv_nmos w=4u l=1u
+xri0 i0r vss vss rppd w=0.5u l=136u b=0 $ 70 kohm, 25 times the sinks'
 xci0 i0 vss cap_cmim w=18u l=18u
 xiexp iexp iexp vss vss sg13_hv_nmos w=60u l=2u ng=6 $ 0.54 to 0.9 v over 2 to 72 ua
 
@@ -33,14 +36,18 @@ xshuntp degp fvfp vdd vdd sg13_hv_pmos w=70u l=0.5u ng=7 $ i_b + vd/r_deg, vov 0
 xshuntn degn fvfn vdd vdd sg13_hv_pmos w=70u l=0.5u ng=7
 xinp foldp inp degp degp sg13_hv_pmos w=100u l=0.5u ng=10 $ own well, so no body effect in the follower
 xinn foldn inn degn degn sg13_hv_pmos w=100u l=0.5u ng=10
-xrdeg degp degn vss rppd w=2u l=38.4u b=0 $ 5 kohm
+xrdeg degp degn vss rppd w=2u l=25.5u b=0 $ 3.34 kohm
 xwdegp degp vss cparasitic c=50f
 xwdegn degn vss cparasitic c=50f
 
-xsinkp foldp i0 vss vss sg13_hv_nmos w=100u l=1u ng=25 $ i_b = 25 i0, unit 4/1
-xsinkn foldn i0 vss vss sg13_hv_nmos w=100u l=1u ng=25
-xsinkfp foldp nbias vss vss sg13_hv_nmos w=31.5u l=1u ng=4 $ 31.5 not 32 offsets the nbias mirror error
-xsinkfn foldn nbias vss vss sg13_hv_nmos w=31.5u l=1u ng=4
+xsinkp foldp i0 sinkp vss sg13_hv_nmos w=100u l=1u ng=25 $ i_b = 25 i0, unit 4/1
+xsinkn foldn i0 sinkn vss sg13_hv_nmos w=100u l=1u ng=25
+xrsinkp sinkp vss vss rppd w=5u l=53.7u b=0 $ 2.8 kohm, 0.45 v at the top code
+xrsinkn sinkn vss vss rppd w=5u l=53.7u b=0
+xsinkfp foldp nbias sinkfp vss sg13_hv_nmos w=31.5u l=1u ng=4 $ 31.5 not 32 offsets the nbias mirror error
+xsinkfn foldn nbias sinkfn vss sg13_hv_nmos w=31.5u l=1u ng=4
+xrsinkfp sinkfp vss vss rppd w=2u l=77u b=0 $ 10 kohm, 0.4 v
+xrsinkfn sinkfn vss vss rppd w=2u l=77u b=0
 xfoldp fvfp vfold foldp vss sg13_hv_nmos w=20u l=0.6u ng=2 $ 40 ua, fold pole near 1 ghz
 xfoldn fvfn vfold foldn vss sg13_hv_nmos w=20u l=0.6u ng=2
 

@@ -167,18 +167,170 @@ A simulator line read as a figure
    ngspice prints ``TNOM = 27.000000`` after gmin stepping, and the trim command passed it
    on as a figure. The command now passes on only the names that the deck itself echoes.
 
+Gain and function benches out of memory
+   The gain bench kept every node of each of its 126 ac runs and grew to 4.7 GB, and the
+   function bench to 2.4 GB. Eight runs at once exceed the machine's 23 GB, and the
+   kernel's log shows ngspice runs of 3.4 to 4.3 GB killed for memory. A CI run ended
+   SIGNOFF FAIL on an item outside the pending list, and this is its likely cause, since
+   the same tree ended SIGNOFF OPEN when run with five jobs. Both benches
+   now save only the ports and drop each point's plot, which holds the gain bench near
+   40 MB with the same figures. The gain bench also takes 0.1 V steps up to 1.2 V,
+   because the gain is flat there at every corner.
+
 Resistor bodies on the outputs
    The first feedback cell had no substrate pin and tied each rppd body to its output. The
    cell now has a vss pin, and the bodies sit on the substrate as drawn silicon would.
 
+Offset
+------
+
+Output offset of 136 mV under mismatch
+   The offset bench over 30 seeds at tt, each trimmed on its own, gave up to 135.8 mV of
+   differential output offset (21 seeds above 20 mV), moving by up to 125 mV over vc, and
+   up to 56.6 mV of output common-mode error. Runs with mismatch on one group of devices
+   at a time, every other device held at its nominal value, found the sources below (at
+   vc = vdd, outside CI, 30 seeds for each group and 10 for the split of the V-I stage).
+   A quad of four times the area still left 22 mV on the worst of 10 seeds and would have
+   quadrupled the diode-node capacitance, so sizing alone could not meet the row.
+   offset_loop now cancels the DC current error at the summing nodes, and the worst of
+   30 seeds at tt is 4.1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices with mismatch
+     - rms (mV)
+     - worst (mV)
+   * - all
+     - 64.9
+     - 135.8
+   * - translinear quad (diode loads, steering pair)
+     - 50.4
+     - 148
+   * - V-I stage
+     - 51.7
+     - 105
+   * - V-I stage: shunts and copies
+     - 41.5
+     - 74
+   * - V-I stage: bias sinks
+     - 25.9
+     - 48
+   * - V-I stage: input devices
+     - 10.4
+     - 20
+   * - V-I stage: fold
+     - 6.0
+     - 12
+   * - return sources
+     - 14.0
+     - 32
+   * - output stage OTA
+     - 3.5
+     - 9.3
+   * - rest of the gain cell
+     - 1.0
+     - 2.3
+   * - bias, cmfb, converter
+     - below 0.1
+     - below 0.1
+
+Integrator driven into its clamp at power-up
+   With the plus input's 2 pF to vss alone, a supply ramp left the plus node behind while
+   the integrator's output followed vdd/2, and the output slewed into the clamp. The
+   capacitor is split into 1 pF to each supply, so that the plus node follows vdd/2 too.
+
+Injector range short of the worst seed
+   The review of the offset loop found that the injector's range of 5.0 to 5.2 uA a side
+   covers 136 mV only with the former 20 kohm R_f. With 13.4 kohm the same offset needs
+   5.5 uA, and the 20 mV limit was crossed at 5.7 to 6.2 uA. The injector tail is now
+   20 uA and the returns 10 uA each, with the degeneration kept at 23 kohm so that the
+   loop's gm stays near 25 uS. The range is 8.9 to 10.1 uA a side at the four corners
+   (own row offset_injector_range).
+
+Output stage loop read through the offset loop
+   Broken at the OTA outputs, the output stage's loop also opens the offset loop, and
+   from 10 kHz the record started at -166 degrees, which the margin measurement refuses
+   as not negative feedback. The output stage's and the V-I followers' records start at
+   1 MHz, where the offset loop's gain is far below one. The offset loop has its own
+   break at the injector's gate.
+
+Supply ripple through the offset loop
+   The integrator's output follows the supply at high frequency, while the injector's
+   other gate sits on vcm. The loop turned supply ripple into a differential output of
+   -19.8 dB at 10 MHz at tt (benches/supply.sp). A 500 kohm and 0.5 pF low-pass whose
+   capacitor returns to vcm now sits between the integrator and the injector, which gives
+   -48.3 dB at tt and -51.8 dB at slow_cold. The pole at 640 kHz costs the offset loop
+   about 5 degrees (85.2 degrees at tt).
+
 Noise
 -----
 
-The stretch row is missed at 47.9 nV/rtHz at tt, about twice the plan's estimate of
-23 nV/rtHz, because the plan counted only the translinear devices. A run of the noise
-bench's deck at tt with a per-device summary (outside CI) gives 371 nV/rtHz at the output
-at 10 MHz and maximum gain. The largest parts are each side's V-I bias sink (118 nV/rtHz),
-diode load (113) and steering device (112), then the return sources, the copies, the
-shunts and R_deg (70 to 80 each). The bias sinks' noise reaches the output because the
-folded follower passes every change of its bias current on as signal. R_deg is not shrunk
-to chase the stretch row.
+The first cut missed the stretch row at 46.6 nV/rtHz at tt (whole run of the first
+landing's closing state). The plan's estimate of 23 nV/rtHz counted only the translinear
+devices. A deck that lists each device's part of the output noise at 10 MHz and maximum
+gain (``benches/noise_devices.sp``, run at tt outside CI) showed that the V-I stage's bias
+sinks were the largest part, because the folded follower passes every change of its bias
+current on as signal. One recorded attempt at the stretch row followed:
+
+* the V-I sinks are degenerated by 2.8 kohm (0.45 V at the top code) and the fold sinks
+  by 10 kohm, with their references degenerated to match
+* R_deg falls from 5 to 3.34 kohm and R_f from 20 to 13.4 kohm, so the gain law is kept,
+  and C_f rises from 140 to 210 fF to keep the feedback zero
+
+At the lowest code that the search has returned (code 3), I_B R_deg still holds a
+200 mVpp input, which the own row thd_headroom checks (-48.2 dB at tt). Every locked row
+held at tt and in the corner runs of the gain, ac and loop benches. The input-referred
+noise fell to 29.0 nV/rtHz at tt with the offset loop in place. The stretch row is still
+missed, and it gates nothing. The parts, input-referred, both sides together:
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - first cut (nV/rtHz)
+     - after the attempt (nV/rtHz)
+   * - V-I bias sinks (xsink)
+     - 21.2
+     - 3.4, with 7.7 from their degeneration
+   * - diode loads (xdiode)
+     - 19.7
+     - 13.1
+   * - steering pair (xsteer)
+     - 19.4
+     - 12.8
+   * - return sources (xret)
+     - 13.9
+     - 9.2
+   * - fold sinks (xsinkf)
+     - 13.1
+     - 1.5, with 4.4 from their degeneration
+   * - copies (xcopy)
+     - 12.6
+     - 8.4
+   * - shunts (xshunt)
+     - 12.6
+     - 8.4
+   * - follower loads (xload)
+     - 11.7
+     - 8.9
+   * - R_deg
+     - 9.1
+     - 7.5
+   * - input devices (xin)
+     - 6.2
+     - 6.2
+   * - R_f
+     - 3.2
+     - 2.7
+   * - offset loop
+     - none
+     - 1.8
+   * - total
+     - 46.6
+     - 29.0
+
+The rest is set by the translinear quad and the devices that carry its currents, whose
+noise current scales with the bias that the gain law needs. Reaching 20 nV/rtHz would
+take a larger I_B with a smaller R_deg, at more power and with a raised lowest I_B, and it
+is not attempted.

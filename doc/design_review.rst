@@ -126,7 +126,7 @@ over 30 mismatch seeds with a DC offset bench. Findings 13 to 18 came from that 
        offset (21 seeds above 20 mV), moving by up to 125 mV over vc, against a 200 mVpp
        output. A quad offset reaches the input multiplied by I_B R_deg / (2 n Ut), about 7.
      - serious
-     - The contributors were found first (doc/design_notes.rst, Offset). offset_loop
+     - The contributors were found first (Design notes, Offset). offset_loop
        cancels the DC current error at the summing nodes.
      - offset bench, own rows offset (every corner) and offset_mismatch (30 seeds at tt),
        worst over vc at most 20 mV.
@@ -166,3 +166,61 @@ over 30 mismatch seeds with a DC offset bench. Findings 13 to 18 came from that 
      - R_deg stays at or above about 3.3 kohm unless the lowest I_B is raised.
      - own row thd_headroom: 200 mVpp input, minimum gain, code 3, the lowest code that the
        search returned over the recorded corners and seeds.
+
+Offset loop review
+------------------
+
+Before offset_loop was built into vga_core, a reviewer who had only the specification,
+the plan and the netlists ran the block in the whole core (extracted converter, code 8,
+maximum gain) at tt, slow_cold, slow_hot and fast_cold. The reviewer found the loop's
+polarity, its stability (90 degrees, unity gain at 31 to 51 kHz), its start-up from a
+supply ramp, its common-mode return and its headroom at 3.0 V in order. Findings 19 to
+22 came from that review. Mismatch, the loop at lower gain, the crossings and a vc step
+were outside the review and are covered by the runs named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The injector saturated at 5.0 to 5.2 uA a side at all four corners. With R_f at
+       13.4 kohm the plan's worst seed (136 mV) needs 5.5 uA, and the residual offset
+       crossed 20 mV at 5.7 to 6.2 uA, only 3 to 12 percent above that seed.
+     - serious
+     - The injector tail is 20 uA and the returns 10 uA each, with the degeneration
+       kept, so the loop's gm is unchanged. The range is 8.9 to 10.1 uA a side.
+     - own row offset_injector_range, at least 7 uA a side at every corner, on the
+       offset_loop_block bench. Own rows offset (every corner) and offset_mismatch
+       (30 seeds at tt, worst 4.1 mV).
+   * - 20
+     - Supply ripple reached the differential output at -19.7 dB at 10 MHz at tt,
+       because the integrator's output follows the supply while the injector's other
+       gate sits on the filtered vcm. With the injector's gate tied to vcm the same core
+       gave -70.3 dB.
+     - moderate
+     - A 500 kohm and 0.5 pF low-pass with its capacitor on vcm drives the injector's
+       gate, so that the injector's input holds still above 640 kHz.
+     - ``benches/supply.sp`` at tt and slow_cold, outside CI: -48.3 and -51.8 dB at
+       10 MHz, against -19.8 dB before the change. There is no supply rejection row.
+   * - 21
+     - The clamp holds the integrator's output about 0.8 to 1.0 V from vcm, but the
+       injector is fully steered about 0.5 V from vcm, so the output can wind up beyond
+       the range that it uses. After a saturating error of 8 uA stepped to zero, the
+       output took 12.2 us to come back within 20 mV (6.8 us from 4 uA, inside the
+       range).
+     - minor
+     - Not changed. The larger tail moves 90 percent steering out to 0.6 to 0.8 V from
+       vcm, against a clamp at 0.8 to 1.0 V (block bench at tt, slow_cold and slow_hot).
+       The recovery after saturation was not simulated again.
+     - startup row at every corner. No row holds the recovery time.
+   * - 22
+     - The loop adds 2.35 nV/rtHz at the input at tt, against the plan's 1.3 nV/rtHz.
+     - note
+     - None needed. With the low-pass of finding 20 the loop adds 1.8 nV/rtHz, with its
+       current doubled.
+     - ``benches/noise_devices.sp`` at tt, outside CI (Design notes, Noise).

@@ -7,7 +7,7 @@ rocvga trim search
 * converter and bias lead, in the order vga_core has them, so that a mismatch
 * sample draws the same devices here as in the benches
 xconv vdd 0 vc code3 code2 code1 code0 ib_conv iexp_out i0_out converter
-xbias vdd 0 iref vcm ib_conv ib_gc ib_ota ib_cmfb bias
+xbias vdd 0 iref vcm ib_conv ib_gc ib_ota ib_cmfb ib_ofs bias
 
 * the gain cell's dc load on iexp and i0 is its two diodes, drawn here at its sizes
 xiexp iexp iexp 0 0 sg13_hv_nmos w=60u l=2u ng=6
@@ -20,6 +20,7 @@ iref 0 iref 10u
 vgc ib_gc vdd 0
 vota ib_ota vdd 0
 vcmfb ib_cmfb vdd 0
+vofs ib_ofs vdd 0
 
 vvc vc_drive 0 0
 rvc vc_drive vc 10k

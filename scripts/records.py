@@ -28,6 +28,7 @@ BLOCK_BENCHES = [
     ("ac", "output stage"),
     ("loop", "output stage"),
     ("startup", "bias and whole core"),
+    ("offset_loop_block", "offset loop"),
     ("offset", "whole core"),
 ]
 
