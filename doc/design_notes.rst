@@ -181,6 +181,14 @@ Resistor bodies on the outputs
    The first feedback cell had no substrate pin and tied each rppd body to its output. The
    cell now has a vss pin, and the bodies sit on the substrate as drawn silicon would.
 
+Top codes at low supply
+   In the recorded run over the trim codes (Recorded runs, Gain over the trim codes),
+   codes 13 to 15 give a highest gain of 14.0 to 14.8 dB at slow_hot, below the 15 dB of
+   gain_high. A higher code raises I0 and moves the law to higher vc, and at 3.0 V the
+   control range ends before the law reaches its top. The trim search returned codes 3 to
+   8 at every corner and seed on record, so no trimmed part is known to need those codes.
+   The case is listed in signoff/pending.
+
 Offset
 ------
 
@@ -263,11 +271,16 @@ Supply ripple through the offset loop
    -48.3 dB at tt and -51.8 dB at slow_cold. The pole at 640 kHz costs the offset loop
    about 5 degrees (85.2 degrees at tt).
 
+Offset taken for a figure without its unit
+   At the fs_hot_low crossing the offset was 0.52 mV against a limit of 20 mV, and the
+   sign-off tool refused it as a figure that seems to lack its unit's prefix. The offset
+   bench now lists offset_mv as printed in mV (as_printed in ``signoff/rocvga.toml``).
+
 Noise
 -----
 
-The first cut missed the stretch row at 46.6 nV/rtHz at tt (whole run of the first
-landing's closing state). The plan's estimate of 23 nV/rtHz counted only the translinear
+The first cut missed the stretch row at 46.6 nV/rtHz at tt, in the whole sign-off run of
+the circuit before the attempt. The plan's estimate of 23 nV/rtHz counted only the translinear
 devices. A deck that lists each device's part of the output noise at 10 MHz and maximum
 gain (``benches/noise_devices.sp``, run at tt outside CI) showed that the V-I stage's bias
 sinks were the largest part, because the folded follower passes every change of its bias
@@ -279,9 +292,9 @@ current on as signal. One recorded attempt at the stretch row followed:
   and C_f rises from 140 to 210 fF to keep the feedback zero
 
 At the lowest code that the search has returned (code 3), I_B R_deg still holds a
-200 mVpp input, which the own row thd_headroom checks (-48.2 dB at tt). Every locked row
-held at tt and in the corner runs of the gain, ac and loop benches. The input-referred
-noise fell to 29.0 nV/rtHz at tt with the offset loop in place. The stretch row is still
+200 mVpp input, which the own row thd_headroom checks (-48.5 dB at tt). Every locked row
+holds at every corner in the whole run that the README's results come from, and the
+input-referred noise fell to 29.0 nV/rtHz at tt with the offset loop in place. The stretch row is still
 missed, and it gates nothing. The parts, input-referred, both sides together:
 
 .. list-table::

@@ -25,8 +25,10 @@ beside the locked ones.
      - The V-I stage's bias is 25 times the DAC current I0, taken from the same DAC
        output, so the gain is the ratio iexp / I0 and the code moves the curve in vc
        but not its level.
-     - gain bench rows gain_low and gain_high at every corner. The recorded run of the
-       lowest gain at all 16 codes is not made yet and is listed in signoff/pending.
+     - gain bench rows gain_low and gain_high at every corner. ``make codes`` records
+       the gain at all 16 codes at every corner (Recorded runs). The lowest gain moves by
+       1.4 to 1.9 dB over the codes. At slow_hot codes 13 to 15 keep the highest gain
+       below 15 dB, which is listed in signoff/pending.
    * - 2
      - Weak-inversion compression in the gain cell lifts the bottom of the gain range by
        up to 2 dB when the diode loads run at an inversion coefficient of 0.5.

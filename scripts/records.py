@@ -215,7 +215,7 @@ def prepare_codes(codes, corners):
                                                    indent=1))
 
 
-def codes_body(plan, values, command):
+def codes_body(plan, values, command, drawn=()):
     codes, corners = plan["codes"], plan["corners"]
     figures = {(code, corner): {suffix: one_value(values, f"c{code}_{suffix}", corner) for suffix, _ in GAIN_FIGURES}
                for code in codes for corner in corners}
@@ -238,6 +238,9 @@ def codes_body(plan, values, command):
         paragraph(f"Made by ``{command}``, which ran code{'s' * (len(codes) > 1)} {span_text(codes)} "
                   f"at {', '.join(corners)}. "
                   f"The figures come from the {' and '.join(sorted(netlists)) or 'no'} netlist."
+                  + (f" The sign-off tool labels a run schematic while any of its cells is, and the "
+                     f"{' and '.join(drawn)} cell{'s are' if len(drawn) > 1 else ' is'} simulated from "
+                     f"the extracted layout." if drawn and "schematic" in netlists else "")
                   + (f" Not run in this record: {' and '.join(item for item in not_run if item)}."
                      if any(not_run) else "")),
     ]
@@ -280,7 +283,9 @@ def span_text(codes):
 def write_codes(command):
     plan = json.loads((RECORDS / "codes.json").read_text())
     values = read_values(RECORDS / "codes/spec/values.csv")
-    body, missing = codes_body(plan, values, command)
+    config = tomllib.loads(CONFIG.read_text())
+    drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
+    body, missing = codes_body(plan, values, command, drawn)
     write_section(DOC, SECTIONS[0], body)
     return missing
 

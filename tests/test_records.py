@@ -58,6 +58,13 @@ def test_codes_summary_in_both_orders():
     assert "   * - tt\n     - -2.71 to -2.31\n     - 0.40\n     - 17.88\n     - 20.33\n" in summary
     assert "   * - slow_cold\n     - -2.60 to -1.90\n     - 0.70\n     - 16.10\n     - 18.00\n" in summary
     assert "schematic netlist" in body
+    assert "extracted layout" not in body
+
+
+def test_codes_name_the_drawn_cells():
+    values = records.read_values(CASES / "codes_values.csv")
+    body, _ = records.codes_body({"codes": [0, 1], "corners": ["tt"]}, values, "make codes", ["converter"])
+    assert "the converter cell is simulated from the extracted layout" in " ".join(body.split())
 
 
 def test_codes_missing_figure_is_recorded():

@@ -125,7 +125,9 @@ between ideal sources at all four corners. The converter's area is 16162 um2.
 
 Not built yet, and listed in `signoff/pending`: the behavioural model, the trim logic and
 its flow, the level shifters, the rocvga top level, the remaining planted faults and the
-datasheet.
+datasheet. Also listed there: in the recorded run over the trim codes, codes 13 to 15 give
+a highest gain of 14.0 to 14.8 dB at slow_hot, below 15 dB. The trim search has returned
+only codes 3 to 8. The recorded runs outside CI are in `doc/crossings.rst`.
 
 ## Verification
 
