@@ -177,6 +177,16 @@ Gain and function benches out of memory
    40 MB with the same figures. The gain bench also takes 0.1 V steps up to 1.2 V,
    because the gain is flat there at every corner.
 
+CI over 30 minutes
+   With the offset loop, its rows and its fault, the whole CI took 1845 s on 8 cores, and
+   the spec check alone 1731 s for 13,300 core-seconds of runs. Every bench ran its own
+   trim search, although the benches of one corner and sample search the same netlist.
+   The search record is now kept under a digest of the search deck, the header and the
+   cells, and later benches of the same corner and sample copy it. Every operating point
+   of the core also failed its first plain Newton attempt before gmin stepping, and the
+   option noopiter skips that attempt, which saves about 10 percent on the gain and loop
+   benches with the same figures.
+
 Resistor bodies on the outputs
    The first feedback cell had no substrate pin and tied each rppd body to its output. The
    cell now has a vss pin, and the bodies sit on the substrate as drawn silicon would.

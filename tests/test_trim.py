@@ -1,6 +1,7 @@
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from rocvga import spice, trim
@@ -84,3 +85,68 @@ def test_search_loads_the_converter_as_the_gain_cell_does():
     assert search == devices(cell, {"xiexp", "xi0"})
     assert search["xiexp"][0] == "sg13_hv_nmos" and "w=60u" in search["xiexp"][1]
     assert "xiexp iexp iexp 0 0 sg13_hv_nmos w=60u l=2u ng=6" in spice.deck_body(trim.SEARCH)
+
+
+def corner(tmp_path, monkeypatch, header="* tt\n.temp 27\n", cells="* The cells of bench gain\n.subckt a x\n.ends a\n"):
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "cells.spice").write_text(cells)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+
+def fake_search_run(calls, slope):
+    # code k: an exponential of slope 'slope' up to vc = (k + 1) / 16, flat above, so higher codes reach further
+    def run(text, folder, name):
+        calls.append(folder)
+        vc = np.linspace(0, 1, 21)
+        rows = [(x, 1e-6 * np.exp(slope * min(x, (k + 1) / 16))) for k in range(trim.CODES) for x in vc]
+        np.savetxt(Path(folder, "search.dat"), rows)
+        return ""
+    return run
+
+
+def test_search_is_cached_for_the_same_header_and_cells(tmp_path, monkeypatch):
+    corner(tmp_path, monkeypatch)
+    calls = []
+    monkeypatch.setattr(spice, "run", fake_search_run(calls, 3.0))
+    first, second = tmp_path / "gain", tmp_path / "loop"
+    first.mkdir()
+    second.mkdir()
+    ranges = trim.search(first, cache=tmp_path / "cache")
+    assert trim.best(ranges) == 15
+    assert ranges[15] == pytest.approx(20 * np.log10(np.exp(3.0)), abs=0.1)
+    assert 0 < ranges[0] < 3
+    assert trim.search(second, cache=tmp_path / "cache") == ranges
+    assert calls == [first]
+    assert (second / "search.dat").read_text() == (first / "search.dat").read_text()
+
+    # a bench's own comment line in the cells does not split the cache; a corner does
+    corner(tmp_path, monkeypatch, cells="* The cells of bench offset\n.subckt a x\n.ends a\n")
+    trim.search(second, cache=tmp_path / "cache")
+    assert calls == [first]
+    corner(tmp_path, monkeypatch, header="* slow_cold\n.temp -40\n")
+    trim.search(second, cache=tmp_path / "cache")
+    assert calls == [first, second]
+
+
+def test_search_without_cache_runs_every_time(tmp_path, monkeypatch):
+    corner(tmp_path, monkeypatch)
+    calls = []
+    monkeypatch.setattr(spice, "run", fake_search_run(calls, 3.0))
+    trim.search(tmp_path, cache=None)
+    trim.search(tmp_path, cache=None)
+    assert calls == [tmp_path, tmp_path]
+
+
+def test_garbled_cached_search_fails(tmp_path, monkeypatch):
+    corner(tmp_path, monkeypatch)
+    monkeypatch.setattr(spice, "run", lambda *a: pytest.fail("the search ran in place of the cached record"))
+    cache = tmp_path / "cache"
+    cache.mkdir()
+    key = trim.search_key(spice.deck_body(trim.SEARCH))
+    (cache / f"{key}.dat").write_text("0 1e-6\n0.5 not_a_number\n")
+    with pytest.raises(spice.SimulationError):
+        trim.search(tmp_path, cache=cache)
+    (cache / f"{key}.dat").write_text("0 1e-6\n1 2e-6\n")
+    with pytest.raises(spice.SimulationError):
+        trim.search(tmp_path, cache=cache)

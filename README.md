@@ -113,8 +113,9 @@ signoff/rocvga.toml offset_loop_block`) gives 8.91 uA at slow_cold and 10.08 uA 
 
 The loop margins include the gain cell's local follower loops, broken at the shunt
 devices' gates, as well as the output stage's loops, broken at the OTA outputs, the
-converter's follower and clamp, and the offset loop. The local follower loops set both
-worst margins of the output stage. The converter's clamp cannot engage at code 15 at
+converter's follower and clamp, and the offset loop. The local follower loops set the
+worst common-mode margin (60.8 degrees against 77.7 for the output stage's own loop at
+fast_cold), and differentially the two lie within 0.1 degrees of each other. The converter's clamp cannot engage at code 15 at
 slow_cold and slow_hot, where iexp stays below the clamp level, so it has no loop there
 and is reported as open. The offset loop puts a high-pass corner of 33 to 36 kHz into the
 signal path at the slow corners (ac bench).
@@ -159,7 +160,10 @@ Every bench of the core is a plain ngspice deck in `benches/`, run as a command 
 through the trim search (`python3 -m rocvga.trim DECK`). The search runs the converter at
 all 16 codes in one ngspice run, at 27 C and 3.3 V with the corner's process and passives,
 fits each curve to an exponential with free scale and slope, and runs the deck at the code
-with the widest range within 0.5 dB. The windows, the loop margins, the sine fit of the
+with the widest range within 0.5 dB. Its record is kept in `build/trim_cache`, under a
+digest of the search deck, the corner's header (process, temperature, seed) and the cells,
+so that the benches of one corner and sample share one search. The folder must be removed
+after a change of the kit or of ngspice. The windows, the loop margins, the sine fit of the
 function bench and the distortion are measured in `rocvga/`, which has its own tests in
 `tests/`. The block testbenches that size a block (`gaincell.sp`, `offset_loop_block.sp`,
 `converter_block_search.sp`) are plain decks in the same folder.
