@@ -7,13 +7,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 gain:
 	signoff sim signoff/rocvga.toml gain --corner tt
 
-# benches outside CI, each added to a scratch copy of the configuration
+# benches outside CI
 CORNER ?= tt
 supply noise_devices:
-	@mkdir -p build/extra
-	@{ cat signoff/rocvga.toml; printf '\n[[bench]]\nname = "%s"\ncommand = "python3 -m rocvga.trim benches/%s.sp"\ncell = %s\n' \
-	  $@ $@ '["bias", "converter", "gain_cell", "ota", "cmfb", "feedback", "offset_loop"]'; } > build/extra/$@.toml
-	signoff sim build/extra/$@.toml $@ --corner $(CORNER) --samples 0 --out build/extra/$@
+	signoff sim signoff/rocvga.toml $@ --corner $(CORNER) --samples 0 --out build/extra/$@
 
 # what CI runs
 test: unit rules signoff

@@ -151,23 +151,8 @@ while const.g < 3
     end
     let const.where = const.where + 1
   end
-  let const.g = const.g + 1
-end
 
-* offset loop at minimum, middle and maximum gain
-let const.g = 0
-while const.g < 3
-  let level = const.settings[const.g]
-  alter vvc dc = level
-  if const.g = 0
-    set gain = min
-  end
-  if const.g = 1
-    set gain = mid
-  end
-  if const.g = 2
-    set gain = max
-  end
+  * offset loop
   alter @voffset[acmag] = 1
   ac dec 20 10 1g
   let forward = v(xdut.xofs.gate_break)

@@ -67,11 +67,11 @@ The picture is generated from the GDS by `layout/render.py`.
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/rocvga.toml` on the circuits
-of this commit (2377 s with five jobs, on a machine shared with other runs), which
-`.ci/run` repeats. The figures are taken after trim, at the corners of the locked limits:
-tt (3.3 V, 27 C), slow_cold and slow_hot (ss, 3.0 V, -40 and 85 C, worst-case passives)
-and fast_cold (ff, 3.6 V, -40 C, best-case passives). Every bench simulates the converter
+Every figure below comes from the whole `signoff run signoff/rocvga.toml` that `.ci/run`
+made in a clean clone of commit 0bd7e6f (1061 s on 8 cores). An earlier whole run of the
+same circuits with five jobs gave the same figures. The figures are taken after trim, at
+the corners of the locked limits: tt (3.3 V, 27 C), slow_cold and slow_hot (ss, 3.0 V, -40
+and 85 C, worst-case passives) and fast_cold (ff, 3.6 V, -40 C, best-case passives). Every bench simulates the converter
 from its extracted layout (`build/layout/converter.gds`, capacitance extraction) and every
 other block from its schematic netlist. The worst value over the row's corners or samples
 is given.
@@ -106,10 +106,7 @@ is given.
 | highest gain, 10 mismatch samples (own row) | gain | at least 15 dB | 17.77 dB | tt |
 | differential margin, 10 mismatch samples (own row) | loop | at least 55 deg | 72.6 deg | tt |
 | common-mode margin, 10 mismatch samples (own row) | loop | at least 55 deg | 61.6 deg | tt |
-
-The own row offset_injector_range (the offset loop's injector range, at least 7 uA a side)
-was added after that run. Its bench alone at the four corners (`signoff sim
-signoff/rocvga.toml offset_loop_block`) gives 8.91 uA at slow_cold and 10.08 uA at most.
+| offset loop's injector range a side (own row) | offset_loop_block | at least 7 uA | 8.91 uA | slow_cold |
 
 The loop margins include the gain cell's local follower loops, broken at the shunt
 devices' gates, as well as the output stage's loops, broken at the OTA outputs, the
