@@ -57,3 +57,43 @@ crossings:
 	    --out build/records/crossings/$$crossing < /dev/null > build/records/crossings/$$crossing.log 2>&1 || true; \
 	done < build/records/crossings.plan
 	$(PYTHON) scripts/records.py crossings-write --command "$(CROSSINGS_RUN)"
+
+# datasheet curves: response and noise spectrum at tt, then the plots from a whole run's records
+.PHONY: curves
+CURVES_RUN ?= build/signoff/rocvga/spec
+CURVES_NAME ?= the sign-off run in $(CURVES_RUN)
+curves:
+	signoff sim signoff/rocvga.toml response noise_spectrum --corner tt --samples 0 --out build/curves
+	PYTHONPATH=. $(PYTHON) scripts/curves.py --run $(CURVES_RUN) --curves build/curves/spec --name "$(CURVES_NAME)"
+
+# converter trim and model gain law over fixed mismatch seeds, outside CI; resumable from build/yield
+.PHONY: yield
+YIELD_SEEDS ?= 200
+YIELD_JOBS ?= 3
+yield:
+	$(PYTHON) scripts/yield.py run --seeds $(YIELD_SEEDS) --jobs $(YIELD_JOBS)
+	$(PYTHON) scripts/yield.py write --seeds $(YIELD_SEEDS) --jobs $(YIELD_JOBS)
+
+# gain law and input headroom at the ends of the input common-mode range, in copies of the decks
+.PHONY: input_cm
+INPUT_CM_CORNER ?= slow_cold
+input_cm: layout
+	@for level in 1.2 1.4; do \
+	  copy=build/records/input_cm_$$level; rm -rf $$copy; mkdir -p $$copy/build; \
+	  cp -r cells benches rocvga signoff $$copy/; cp -r build/layout $$copy/build/; \
+	  sed -i "s/^\.param vin_cm = 1\.3$$/.param vin_cm = $$level/" $$copy/benches/gain.sp $$copy/benches/thd_headroom.sp; \
+	  grep -q "vin_cm = $$level" $$copy/benches/gain.sp || exit 1; \
+	  (cd $$copy && signoff sim signoff/rocvga.toml gain thd_headroom --corner $(INPUT_CM_CORNER) --samples 0 \
+	    -j $(RECORD_JOBS) --out build/run) | tee $$copy.log; \
+	done
+
+# trim logic: Icarus benches, the stock flow, and the gate-level SPICE netlist
+.PHONY: logic flow netlist
+logic:
+	$(PYTHON) -m rocvga.logic bench --out build/logic/bench
+
+flow:
+	$(PYTHON) -m rocvga.logic flow --out build/flow/run
+
+netlist:
+	$(PYTHON) -m rocvga.logic netlist build/logic/trim_reg.spice

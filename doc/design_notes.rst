@@ -179,13 +179,18 @@ Gain and function benches out of memory
 
 CI over 30 minutes
    With the offset loop, its rows and its fault, the whole CI took 1845 s on 8 cores, and
-   the spec check alone 1731 s for 13,300 core-seconds of runs. Every bench ran its own
-   trim search, although the benches of one corner and sample search the same netlist.
-   The search record is now kept under a digest of the search deck, the header and the
-   cells, and later benches of the same corner and sample copy it. Every operating point
-   of the core also failed its first plain Newton attempt before gmin stepping, and the
-   option noopiter skips that attempt, which saves about 10 percent on the gain and loop
-   benches with the same figures.
+   the spec check alone 1731 s for 13,300 core-seconds of runs. Every operating point of
+   the core failed its first plain Newton attempt before gmin stepping, and the option
+   noopiter skips that attempt, which saves about 10 percent on the gain and loop benches
+   with the same figures. For a while the trim search's record was also kept under a
+   digest of the search deck, the header and the cells, and later benches of the same
+   corner and sample copied it.
+
+Trim search shared between benches
+   That record made benches share a result through a cache, which the sign-off rules
+   forbid, because a stale or foreign record would pass unseen into every later bench. The
+   cache was removed, and every bench runs its own search again (about 25 s of one core at
+   each corner and sample).
 
 Resistor bodies on the outputs
    The first feedback cell had no substrate pin and tied each rppd body to its output. The
@@ -195,9 +200,12 @@ Top codes at low supply
    In the recorded run over the trim codes (Recorded runs, Gain over the trim codes),
    codes 13 to 15 give a highest gain of 14.0 to 14.8 dB at slow_hot, below the 15 dB of
    gain_high. A higher code raises I0 and moves the law to higher vc, and at 3.0 V the
-   control range ends before the law reaches its top. The trim search returned codes 3 to
-   8 at every corner and seed on record, so no trimmed part is known to need those codes.
-   The case is listed in signoff/pending.
+   control range ends before the law reaches its top. In the yield record (Yield) the
+   search chose codes 3 to 8 for all 200 slow parts and codes 4 to 10 for the 200 fast
+   parts, and every trimmed part holds the gain rows at its corners. Codes 13 to 15 are
+   therefore left out of use at 3.0 V and 85 C, as the datasheet states, and the case no
+   longer stands in signoff/pending. The same mechanism costs parts trimmed to code 8 up to
+   0.85 dB of gain span at slow_hot against code 5.
 
 Offset
 ------
@@ -357,3 +365,104 @@ The rest is set by the translinear quad and the devices that carry its currents,
 noise current scales with the bias that the gain law needs. Reaching 20 nV/rtHz would
 take a larger I_B with a smaller R_deg, at more power and with a raised lowest I_B, and it
 is not attempted.
+
+Behavioural model
+-----------------
+
+Noise run returned nothing
+   The model's gain-cell deck ran its .noise analysis after a save list, and ngspice
+   reported that no data was saved for it. The noise run now comes before the save.
+
+Block vectors lost between analyses
+   Vectors made with let after an analysis land in that analysis's plot, so a later
+   reference to the constant plot found nothing. The block decks now switch to the
+   constant plot first.
+
+Parameters unreadable in the control block
+   A .param value is not visible inside .control, so the decks read it back from the
+   source that it sets (for example the DAC current source's dc value).
+
+Kit models missing in the yield run
+   The yield script first passed relative run folders, and with them a relative
+   initialisation folder, while ngspice ran inside the run folder. The compiled PSP models
+   were not loaded and every device was unknown. The script now uses absolute folders.
+
+Factor of 2 in the transimpedance
+   The output stage's block deck drives one differential current source between the
+   summing nodes, which moves i(sump) - i(sumn) by twice its value. Z_T and the output
+   stage's noise are both taken per unit of that difference, which is how the gain cell's
+   block deck measures its output.
+
+The ideal law
+   Applied to the same converter curves, the ideal gain 0.8 iexp / I0 misses the
+   transistors by 1.33 to 1.45 dB at the four corners. The model, which takes the gain
+   cell's transconductance against I_T / I_B and the output stage's Z_T from their block
+   runs, agrees within 0.05 to 0.075 dB.
+
+Trim logic
+----------
+
+Power grid did not fit the block
+   The floorplan stopped with PDN-0185, because the platform's TopMetal straps (75.6 um
+   pitch) do not fit a core of about 40 um. The die is 130 x 130 um with a core of
+   90 x 90 um.
+
+No per-corner worst slack
+   This OpenROAD refuses report_worst_slack with a corner (STA-0562). The flow's corner
+   script uses report_checks with one scene at a time, and the parser takes the worst path
+   group.
+
+Hold buffers from the clock uncertainty
+   A clock uncertainty on hold as well as setup made the flow insert 12 hold delay cells.
+   The uncertainty is now on setup only, and HOLD_SLACK_MARGIN of 0.1 ns keeps a margin on
+   hold.
+
+Density rules on a small block
+   The kit's KLayout deck flags 15 density and coverage rules over the whole block, and
+   13 remain with the flow's fill. They are met by the chip's fill. The flow prints them as
+   density_rules_open, outside violations, and they are listed in signoff/pending.
+
+No gate-level Icarus run
+   The kit's standard-cell Verilog does not compile in Icarus (ifnone with an
+   edge-sensitive path), even without specify blocks, so the gate-level netlist is
+   simulated only in ngspice.
+
+Reset test without a reset edge
+   In Icarus, an rst_n that starts at 0 from a declaration has no negative edge, so the
+   code stayed unknown until the first clock. The reset test drives rst_n from X to 0 at
+   2 ns, as a real power-up does.
+
+Level shifters and top
+----------------------
+
+Low latch node floating at power-up
+   In the first shifter the low node sat at 1.0 to 1.6 V with vddd at 0, so the output sat
+   at 2.7 to 3.2 V and the output inverter drew current. With both pull-downs off nothing
+   held the low node, which coupled up through the PMOS gate and junction. Cross-coupled
+   NMOS keepers now hold it.
+
+Falling delay of 8.5 ns at ss, -40 C
+   At vdd 3.6 V and vddd 1.08 V the falling edge waited for the weak PMOS to charge the far
+   node and its 30 fF power-up capacitor. The capacitor is now 7 fF, the pull-downs are
+   6 um wide and the output inverter's threshold is lower, which gives 3.1 ns. Without the
+   capacitor the state falls by chance, and it flips near 0.2 fF of imbalance. Latch PMOS
+   of 0.7/1 um or 1/2 um stop the shifter flipping at ss, -40 C, so 0.5/2 um is kept.
+
+Function bench placement on rocvga
+   The small-signal pass that places the vc steps cannot run on rocvga, because a DC
+   operating point cannot hold the register's state. It runs on vga_core at the trimmed
+   code (``benches/function_place.sp``) in the same ngspice run, before the transient of
+   rocvga.
+
+Function bench twice as long
+   The logic adds about 350 low-voltage devices, and the function bench took 10 min 40 s
+   at tt. option maxstep has no effect in ngspice here, and the step was capped by the
+   1 ns print step. tran 2n gives the same figures at tt in 6 min 55 s. The startup bench
+   went from tran 2n to tran 10n, 4 min 30 s down to 1 min 46 s, with settle_us within
+   0.1 ns.
+
+Include path with a variable
+   ``.include $SIGNOFF_DIR/trim_reg.spice`` failed with a missing file, because
+   rocvga/spice.py reads every .include path as written. The two decks use .inc for the
+   generated netlist.
+

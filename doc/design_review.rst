@@ -74,8 +74,11 @@ beside the locked ones.
      - With vdd up and vddd below the NMOS threshold, every level shifter floats and the
        code is undefined until the reset code arrives.
      - minor
-     - Each level shifter is to be sized to power up at its bit of code 8.
-     - the level shifters and the rocvga start-up bench are not built yet (signoff/pending).
+     - Each level shifter powers up at its bit of code 8, set by a 7 fF cmim from each
+       latch node to the supply or ground that its bit needs.
+     - own rows level_shift_powerup (every corner, and 10 mismatch samples at tt) and
+       powerup_code (the startup bench of rocvga, vddd ramped 1 us after vdd is up, code 8 held
+       from the ramp until the first load).
    * - 9
      - A free-running 50 MHz clock made the function bench take 10 to 17 minutes a corner.
      - minor
@@ -103,10 +106,11 @@ beside the locked ones.
      - A level shifter could stick at high vdd and low vddd, and the function bench would
        not notice because the gain law hardly depends on the code.
      - serious
-     - The rule for the level shifters when they are built: the function bench loads codes
-       7 and then 8 and fails unless code_hv matches each, and a shifter run at ss, -40 C,
-       vdd 3.6 V and vddd 1.08 V.
-     - not built yet (signoff/pending).
+     - The function bench of rocvga loads codes 7 and then 8 and checks the code at vdd
+       levels after each, and the shifter bench flips each shifter at vdd 3.6 V and vddd
+       1.08 V at every corner, ss at -40 C among them.
+     - own rows code_load (function bench, every corner), level_shift_rise and
+       level_shift_fall (at most 5 ns, every corner).
 
 Review of the first landing
 ---------------------------

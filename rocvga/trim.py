@@ -1,10 +1,7 @@
 """Trim search for the DAC code with the widest exponential range, and a bench run at that code."""
 
 import argparse
-import hashlib
-import os
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -15,44 +12,16 @@ from rocvga import netlist, post, spice, window
 CODES = 16
 TOLERANCE_DB = 0.5
 SEARCH = Path(__file__).with_name("search.sp")
-CACHE = Path("build/trim_cache")
 
 
-def search_key(body):
-    """Digest of what decides a search: its deck, the corner's header and the cells, less comments.
-
-    Benches of one corner and sample share a header and cells, so they share one search."""
-    def plain(text):
-        return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
-    parts = [plain("\n".join(body))]
-    parts += [plain(Path(path).read_text()) for path in spice.included(body).values()]
-    parts += [plain(Path(spice.setting(name)).read_text()) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
-    return hashlib.sha256("\0".join(parts).encode()).hexdigest()
-
-
-def search(folder, deck=SEARCH, cache=CACHE):
-    """Range within TOLERANCE_DB of an exponential at each code, from one ngspice run.
-
-    The record is kept in the cache under search_key and taken from there by a later search
-    with the same key. A cached record is read and checked as a fresh one."""
+def search(folder, deck=SEARCH):
+    """Range within TOLERANCE_DB of an exponential at each code, from one ngspice run."""
     record = Path(folder, "search.dat")
     record.unlink(missing_ok=True)
-    body = spice.deck_body(deck)
-    stored = Path(cache, f"{search_key(body)}.dat") if cache else None
-    if stored and stored.is_file():
-        shutil.copyfile(stored, record)
-        Path(folder, "search.log").write_text(f"search.dat copied from {stored}\n")
-    else:
-        spice.run(spice.compose("rocvga trim search", body), folder, "search")
+    spice.run(spice.compose("rocvga trim search", spice.deck_body(deck)), folder, "search")
     curves = spice.sweeps(spice.table(record, 2))
     if len(curves) != CODES or any(len(c) != len(curves[0]) for c in curves):
         raise spice.SimulationError(f"search.dat holds {len(curves)} sweeps of unequal or wrong count, not {CODES}")
-    if stored and not stored.is_file():
-        # benches run at once: write aside, then rename, so that no search reads a part
-        stored.parent.mkdir(parents=True, exist_ok=True)
-        partial = stored.with_name(f"{stored.stem}.{os.getpid()}.part")
-        shutil.copyfile(record, partial)
-        os.replace(partial, stored)
     return [window.exponential(c[:, 0], c[:, 1], TOLERANCE_DB).span for c in curves]
 
 

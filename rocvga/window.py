@@ -30,21 +30,30 @@ def _hull(x, y, upper):
     return [(px, sign * py) for px, py in chain]
 
 
-def minimax_error(x, y):
-    """Half the least vertical width of a strip that holds every point (x ascending)."""
+def minimax_line(x, y):
+    """Offset, slope and error of the straight line with the least largest vertical distance
+    to every point (x ascending)."""
     x = np.asarray(x, float)
     y = np.asarray(y, float)
     if len(x) < 2:
-        return 0.0
-    best = np.inf
+        return (float(y[0]) if len(y) else 0.0), 0.0, 0.0
+    best = (np.inf, 0.0, 0.0)
     for upper in (False, True):
         chain = _hull(x, y, upper)
         for (x0, y0), (x1, y1) in zip(chain, chain[1:]):
             slope = (y1 - y0) / (x1 - x0)
             residual = y - (y0 + slope * (x - x0))
             width = -residual.min() if upper else residual.max()
-            best = min(best, width)
-    return best / 2
+            if width < best[0]:
+                # the line runs midway between the hull edge and the farthest point
+                shift = -width / 2 if upper else width / 2
+                best = (width, y0 - slope * x0 + shift, slope)
+    return best[1], best[2], best[0] / 2
+
+
+def minimax_error(x, y):
+    """Half the least vertical width of a strip that holds every point (x ascending)."""
+    return minimax_line(x, y)[2]
 
 
 def widest(x, y, tolerance):

@@ -105,48 +105,30 @@ def fake_search_run(calls, slope):
     return run
 
 
-def test_search_is_cached_for_the_same_header_and_cells(tmp_path, monkeypatch):
+def test_search_picks_the_widest_exponential_and_runs_every_time(tmp_path, monkeypatch):
     corner(tmp_path, monkeypatch)
     calls = []
     monkeypatch.setattr(spice, "run", fake_search_run(calls, 3.0))
-    first, second = tmp_path / "gain", tmp_path / "loop"
-    first.mkdir()
-    second.mkdir()
-    ranges = trim.search(first, cache=tmp_path / "cache")
+    ranges = trim.search(tmp_path)
     assert trim.best(ranges) == 15
     assert ranges[15] == pytest.approx(20 * np.log10(np.exp(3.0)), abs=0.1)
     assert 0 < ranges[0] < 3
-    assert trim.search(second, cache=tmp_path / "cache") == ranges
-    assert calls == [first]
-    assert (second / "search.dat").read_text() == (first / "search.dat").read_text()
-
-    # a bench's own comment line in the cells does not split the cache; a corner does
-    corner(tmp_path, monkeypatch, cells="* The cells of bench offset\n.subckt a x\n.ends a\n")
-    trim.search(second, cache=tmp_path / "cache")
-    assert calls == [first]
-    corner(tmp_path, monkeypatch, header="* slow_cold\n.temp -40\n")
-    trim.search(second, cache=tmp_path / "cache")
-    assert calls == [first, second]
-
-
-def test_search_without_cache_runs_every_time(tmp_path, monkeypatch):
-    corner(tmp_path, monkeypatch)
-    calls = []
-    monkeypatch.setattr(spice, "run", fake_search_run(calls, 3.0))
-    trim.search(tmp_path, cache=None)
-    trim.search(tmp_path, cache=None)
+    assert trim.search(tmp_path) == ranges
     assert calls == [tmp_path, tmp_path]
 
 
-def test_garbled_cached_search_fails(tmp_path, monkeypatch):
+def test_best_takes_the_widest_in_either_order():
+    assert trim.best([1.0, 9.0, 2.0]) == 1
+    assert trim.best([9.0, 1.0, 2.0]) == 0
+    assert trim.best([1.0, 2.0, 9.0]) == 2
+
+
+def test_garbled_or_short_search_fails(tmp_path, monkeypatch):
     corner(tmp_path, monkeypatch)
-    monkeypatch.setattr(spice, "run", lambda *a: pytest.fail("the search ran in place of the cached record"))
-    cache = tmp_path / "cache"
-    cache.mkdir()
-    key = trim.search_key(spice.deck_body(trim.SEARCH))
-    (cache / f"{key}.dat").write_text("0 1e-6\n0.5 not_a_number\n")
-    with pytest.raises(spice.SimulationError):
-        trim.search(tmp_path, cache=cache)
-    (cache / f"{key}.dat").write_text("0 1e-6\n1 2e-6\n")
-    with pytest.raises(spice.SimulationError):
-        trim.search(tmp_path, cache=cache)
+    for text in ("0 1e-6\n0.5 not_a_number\n", "0 1e-6\n1 2e-6\n", ""):
+        monkeypatch.setattr(spice, "run", lambda *a, text=text: Path(tmp_path, "search.dat").write_text(text))
+        with pytest.raises(spice.SimulationError):
+            trim.search(tmp_path)
+    monkeypatch.setattr(spice, "run", lambda *a: "")
+    with pytest.raises((spice.SimulationError, OSError)):
+        trim.search(tmp_path)

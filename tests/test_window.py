@@ -14,6 +14,19 @@ def test_minimax_error_ignores_offset_and_slope():
     assert window.minimax_error(x, 5 - 40 * x + ripple) == pytest.approx(0.3)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_minimax_line_of_a_ripple_on_a_slope(sign):
+    x = np.linspace(0, 1, 21)
+    ripple = 0.3 * (-1) ** np.arange(21)
+    offset, slope, error = window.minimax_line(x, 5 + sign * 40 * x + ripple)
+    assert (offset, slope, error) == (pytest.approx(5), pytest.approx(sign * 40), pytest.approx(0.3))
+
+
+def test_minimax_line_of_a_tent_runs_midway():
+    offset, slope, error = window.minimax_line([0, 1, 2], [0, 1, 0])
+    assert (offset, slope, error) == (pytest.approx(0.5), pytest.approx(0), pytest.approx(0.5))
+
+
 def test_pure_exponential_fits_whole_record():
     vc = np.linspace(0, 1, 101)
     found = window.exponential(vc, 1e-6 * np.exp(3 * vc), 0.5)

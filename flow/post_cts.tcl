@@ -1,0 +1,7 @@
+# the tree is built, so the sdc now propagates the clock
+set ::clock_tree_built 1
+read_sdc $::env(ROCVGA_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -1,0 +1,132 @@
+"""Electrical characteristics table of the datasheet, from the values of one sign-off run."""
+
+import argparse
+import csv
+import statistics
+import sys
+from pathlib import Path
+
+TRANSISTORS = "transistors"
+MODEL = "model"
+RTL = "RTL in Icarus"
+FLOW = "stock flow"
+
+# row of the run, parameter, condition, source
+ROWS = [
+    ("gain_span", "gain span within 1 dB of a line", "after trim, every corner", TRANSISTORS),
+    ("gain_low", "lowest gain in that span", "every corner", TRANSISTORS),
+    ("gain_high", "highest gain in that span", "every corner", TRANSISTORS),
+    ("gain_span_mismatch", "gain span, mismatch", "10 seeds at tt", TRANSISTORS),
+    ("converter_range", "converter range within 0.5 dB", "after trim, every corner", TRANSISTORS),
+    ("converter_mismatch", "converter range, mismatch", "30 seeds at tt", TRANSISTORS),
+    ("bandwidth", "-3 dB bandwidth", "maximum gain, 0.3 pF per side, slow corners", TRANSISTORS),
+    ("pm_diff", "differential phase margin", "minimum, middle and maximum gain", TRANSISTORS),
+    ("pm_cm", "common-mode phase margin", "minimum, middle and maximum gain", TRANSISTORS),
+    ("pm_offset", "offset loop phase margin", "minimum, middle and maximum gain", TRANSISTORS),
+    ("pm_converter", "converter loops' phase margin", "lowest and highest code", TRANSISTORS),
+    ("thd", "THD", "200 mVpp output, middle gain, 1 MHz, tt", TRANSISTORS),
+    ("thd_headroom", "THD", "200 mVpp input, minimum gain, code 3, tt", TRANSISTORS),
+    ("power", "supply power", "worst gain, tt", TRANSISTORS),
+    ("noise", "input-referred noise", "10 MHz, maximum gain, tt", TRANSISTORS),
+    ("offset", "output offset", "worst over vc, every corner", TRANSISTORS),
+    ("offset_mismatch", "output offset, mismatch", "worst over vc, 30 seeds at tt", TRANSISTORS),
+    ("startup", "start-up time", "supply ramp to 1 percent", TRANSISTORS),
+    ("function", "gain span in transient", "whole circuit, every corner", TRANSISTORS),
+    ("function_typical", "gain-law error in transient", "whole circuit, tt", TRANSISTORS),
+    ("model", "model against transistors", "gain law, every corner", MODEL),
+    ("gain_low_mismatch", "lowest gain, mismatch", "10 seeds at tt", TRANSISTORS),
+    ("gain_high_mismatch", "highest gain, mismatch", "10 seeds at tt", TRANSISTORS),
+    ("pm_diff_mismatch", "differential phase margin, mismatch", "10 seeds at tt", TRANSISTORS),
+    ("pm_cm_mismatch", "common-mode phase margin, mismatch", "10 seeds at tt", TRANSISTORS),
+    ("converter_vy", "movement of node Y", "vc from 0 to vdd", TRANSISTORS),
+    ("gain_never_falls", "largest fall of gain with rising vc", "vc from 0 to vdd", TRANSISTORS),
+    ("gain_clamp", "largest iexp / I0", "vc from 0 to vdd", TRANSISTORS),
+    ("gaincell_gm", "V-I stage Gm x R_deg", "codes 0 and 15", TRANSISTORS),
+    ("offset_injector_range", "offset loop injector range a side", "block between ideal sources", TRANSISTORS),
+    ("level_shift_rise", "level shifter delay, rising", "vdd 3.6 V, vddd 1.08 V", TRANSISTORS),
+    ("level_shift_fall", "level shifter delay, falling", "vdd 3.6 V, vddd 1.08 V", TRANSISTORS),
+    ("level_shift_powerup", "shifter bits off code 8 at power-up", "vddd at 0", TRANSISTORS),
+    ("level_shift_powerup_mismatch", "shifter bits off code 8, mismatch", "10 seeds at tt", TRANSISTORS),
+    ("code_load", "code bits wrong after reset and loads", "rocvga, codes 7, 8 and trimmed", TRANSISTORS),
+    ("powerup_code", "code bits off code 8 before the first load", "rocvga, vddd after vdd", TRANSISTORS),
+    ("logic_bench", "trim logic bench failures", "self-checking bench", RTL),
+    ("logic_reset", "outputs unknown after reset", "reset test", RTL),
+    ("flow_violations", "routing and rule violations", "placed and routed at 50 MHz", FLOW),
+    ("flow_setup", "worst setup slack", "slow and fast corners, 5 percent derate", FLOW),
+    ("flow_hold", "worst hold slack", "slow and fast corners, 5 percent derate", FLOW),
+]
+
+
+def read(path):
+    """Values of the run by row, as (where, value, unit); a garbled line fails."""
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            raise ValueError(f"{path} lacks the columns row, where, value and unit")
+        for line in reader:
+            if line["value"] in ("", None):
+                continue
+            values.setdefault(line["row"], []).append((line["where"], float(line["value"]), line["unit"]))
+    return values
+
+
+def summary(entries):
+    """Least, typical and greatest of a row: typical is tt, or the median of mismatch samples."""
+    numbers = [value for _, value, _ in entries]
+    typical = [value for where, value, _ in entries if where == "tt"]
+    if typical:
+        middle = typical[0]
+    elif all("sample" in where for where, _, _ in entries):
+        middle = statistics.median(numbers)
+    else:
+        middle = None
+    return min(numbers), middle, max(numbers), entries[0][2]
+
+
+def number(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def table(values, run):
+    lines = [
+        f".. generated by scripts/characteristics.py from the values of {run}; do not edit",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - parameter",
+        "     - condition",
+        "     - min",
+        "     - typ",
+        "     - max",
+        "     - unit",
+        "     - from",
+    ]
+    for row, parameter, condition, source in ROWS:
+        if row not in values:
+            raise ValueError(f"the run holds no value of row {row}")
+        least, middle, greatest, unit = summary(values[row])
+        lines += [f"   * - {parameter}", f"     - {condition}", f"     - {number(least)}",
+                  f"     - {number(middle)}", f"     - {number(greatest)}", f"     - {unit}",
+                  f"     - {source}"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 scripts/characteristics.py")
+    parser.add_argument("values", type=Path, help="spec/values.csv of a whole sign-off run")
+    parser.add_argument("--run", required=True, help="the run, as the datasheet names it")
+    parser.add_argument("--out", type=Path, default=Path("doc/characteristics.rst"))
+    arguments = parser.parse_args(argv)
+    try:
+        text = table(read(arguments.values), arguments.run)
+    except (OSError, ValueError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    arguments.out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

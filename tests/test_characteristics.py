@@ -1,0 +1,48 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).parents[1] / "scripts/characteristics.py"
+specification = importlib.util.spec_from_file_location("characteristics", SCRIPT)
+characteristics = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(characteristics)
+
+
+def write(path, rows):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{r},{w},{v},dB,schematic\n" for r, w, v in rows))
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_corners_give_least_tt_and_greatest_in_either_order(tmp_path, order):
+    rows = [("gain_high", "slow_hot", 16.5), ("gain_high", "tt", 18.0), ("gain_high", "fast_cold", 19.5)][::order]
+    values = characteristics.read(write(tmp_path / "values.csv", rows))
+    assert characteristics.summary(values["gain_high"]) == (16.5, 18.0, 19.5, "dB")
+
+
+def test_samples_give_their_median(tmp_path):
+    rows = [("offset_mismatch", f"tt sample {k}", v) for k, v in enumerate([4.0, 1.0, 2.0], 1)]
+    values = characteristics.read(write(tmp_path / "values.csv", rows))
+    assert characteristics.summary(values["offset_mismatch"]) == (1.0, 2.0, 4.0, "dB")
+
+
+def test_a_missing_row_fails(tmp_path):
+    values = characteristics.read(write(tmp_path / "values.csv", [("gain_high", "tt", 18.0)]))
+    with pytest.raises(ValueError):
+        characteristics.table(values, "a run")
+
+
+def test_a_garbled_value_or_header_fails(tmp_path):
+    with pytest.raises(ValueError):
+        characteristics.read(write(tmp_path / "values.csv", [("gain_high", "tt", "eighteen")]))
+    (tmp_path / "bad.csv").write_text("name,figure\ngain_high,18\n")
+    with pytest.raises(ValueError):
+        characteristics.read(tmp_path / "bad.csv")
+
+
+def test_every_row_is_printed(tmp_path):
+    rows = [(row, "tt", 1.0) for row, *_ in characteristics.ROWS]
+    text = characteristics.table(characteristics.read(write(tmp_path / "values.csv", rows)), "a run")
+    assert text.count("   * - ") == len(characteristics.ROWS) + 1
+    assert "from the values of a run" in text.splitlines()[0]

@@ -1,0 +1,166 @@
+from pathlib import Path
+
+import pytest
+
+from rocvga import logic
+
+CASES = Path(__file__).parent / "cases"
+SMALL_PORTS = ["clk", "rst_n", "d1", "d0", "q1", "q0", "vddd", "vss"]
+
+
+def small(name="logic_netlist.v"):
+    return logic.convert((CASES / name).read_text(), (CASES / "logic_cells.spice").read_text(),
+                         "/kit/cells.spice", top="small", ports=SMALL_PORTS)
+
+
+def instances(text):
+    return {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("x")}
+
+
+# gate-level netlist to spice
+
+def test_pins_follow_the_spice_port_order_by_name():
+    text = small()
+    assert ".subckt small clk rst_n d1 d0 q1 q0 vddd vss" in text
+    assert '.include "/kit/cells.spice"' in text
+    cells = instances(text)
+    assert cells["xheld_0___DFF_"] == ["n_held_0_", "clk", "d0", "rst_n", "vddd", "vss", "cell_flop"]
+    assert cells["xheld_1___DFF_"] == ["q1", "clk", "d1", "n__tie_", "vddd", "vss", "cell_flop"]
+    assert cells["x_1_"] == ["q0", "n_held_0_", "vddd", "vss", "cell_inv"]
+    assert cells["x_0_"] == ["n__tie_", "vddd", "vss", "cell_tie"]
+    assert len(cells) == 4
+
+
+def test_a_cell_missing_from_the_library_is_refused():
+    with pytest.raises(logic.LogicError, match="cell_nand"):
+        small("logic_missing_cell.v")
+
+
+def test_a_garbled_netlist_is_refused():
+    with pytest.raises(logic.LogicError):
+        small("logic_garbled.v")
+
+
+def test_a_pin_the_cell_lacks_is_refused():
+    text = (CASES / "logic_netlist.v").read_text().replace(".A(\\held[0] )", ".B(\\held[0] )")
+    with pytest.raises(logic.LogicError, match="B"):
+        logic.convert(text, (CASES / "logic_cells.spice").read_text(), "x", top="small", ports=SMALL_PORTS)
+
+
+def test_an_open_port_constant_or_assign_is_refused():
+    verilog = (CASES / "logic_netlist.v").read_text()
+    cells = (CASES / "logic_cells.spice").read_text()
+    for broken in (verilog.replace(".RESET_B(_tie_)", ""),
+                   verilog.replace(".RESET_B(_tie_)", ".RESET_B(1'b1)"),
+                   verilog.replace("endmodule", "assign q[1] = d[1];\nendmodule")):
+        with pytest.raises(logic.LogicError):
+            logic.convert(broken, cells, "x", top="small", ports=SMALL_PORTS)
+
+
+def test_the_ports_must_be_the_subcircuits():
+    with pytest.raises(logic.LogicError, match="ports"):
+        logic.convert((CASES / "logic_netlist.v").read_text(), (CASES / "logic_cells.spice").read_text(),
+                      "x", top="small", ports=["clk", "rst_n", "d1", "d0", "q0", "vddd", "vss"])
+
+
+# icarus logs
+
+def test_a_count_is_read_as_printed():
+    assert logic.count("checks = 12\nfailures = 3\n", "failures") == 3
+    assert logic.count("failures = 0", "failures") == 0
+
+
+def test_a_missing_repeated_or_garbled_count_fails():
+    for log in ("checks = 12\n", "failures = 1\nfailures = 0\n", "failures = three\n", "failures = -1\n",
+                "failures = 2.5\n", "failures =\n"):
+        with pytest.raises(logic.LogicError):
+            logic.count(log, "failures")
+
+
+# flow reports
+
+def test_corner_slacks_take_the_worst_path_group():
+    slacks = logic.corner_slacks((CASES / "logic_corners.rpt").read_text())
+    assert slacks[("slow", "setup")] == pytest.approx(14.9883)
+    assert slacks[("fast", "hold")] == pytest.approx(-0.0310)
+    assert slacks[("slow", "hold")] == pytest.approx(0.2912)
+
+
+def test_the_worse_corner_wins_in_either_order():
+    first = {("slow", "setup"): 2.0, ("fast", "setup"): 5.0, ("slow", "hold"): 0.3, ("fast", "hold"): 0.1}
+    second = {("fast", "setup"): 5.0, ("slow", "setup"): 2.0, ("fast", "hold"): 0.1, ("slow", "hold"): 0.3}
+    swapped = {("slow", "setup"): 5.0, ("fast", "setup"): 2.0, ("slow", "hold"): 0.1, ("fast", "hold"): 0.3}
+    for slacks in (first, second, swapped):
+        assert logic.worst_slacks(slacks) == {"setup": 2.0, "hold": 0.1}
+
+
+def test_a_missing_corner_or_garbled_report_fails():
+    text = (CASES / "logic_corners.rpt").read_text()
+    with pytest.raises(logic.LogicError, match="fast"):
+        logic.worst_slacks(logic.corner_slacks(text.split("corner fast setup")[0]))
+    for broken in (text.replace("0.1223", "INF"),
+                   text.replace("15.7688", "15.7688 (MET)"),
+                   text + "corner slow setup\n",
+                   text.replace("clk                                     0.2912\n", "").replace(
+                       "asynchronous                            0.6638\n", ""),
+                   ""):
+        with pytest.raises(logic.LogicError):
+            logic.worst_slacks(logic.corner_slacks(broken))
+
+
+def test_route_violations_are_counted():
+    assert logic.route_violations((CASES / "logic_route_drc.rpt").read_text()) == 2
+    assert logic.route_violations("") == 0
+    with pytest.raises(logic.LogicError):
+        logic.route_violations("Number of violations: 2\n")
+
+
+def test_the_last_count_of_a_log_is_taken():
+    log = "Completing 40% with 3 violations.\n[INFO DRT-0199]   Number of violations = 3.\n" \
+          "[INFO DRT-0199]   Number of violations = 2.\n"
+    assert logic.last_count(log, r"Number of violations = (\d+)\.") == 2
+    with pytest.raises(logic.LogicError):
+        logic.last_count("routing done\n", r"Number of violations = (\d+)\.")
+
+
+def test_an_electrical_count_appears_once():
+    report = "max slew violation count 2\nmax fanout violation count 0\n"
+    assert logic.one_count(report, "max slew") == 2
+    for broken in ("", report + "max slew violation count 0\n", "max slew violation count two\n"):
+        with pytest.raises(logic.LogicError):
+            logic.one_count(broken, "max slew")
+
+
+def test_layout_markers_split_into_rules_and_density():
+    assert logic.layout_violations((CASES / "logic_drc.lyrdb").read_text()) == (2, 1)
+    text = (CASES / "logic_drc.lyrdb").read_text()
+    for broken in (text[:200], text.replace("<items>", "<things>").replace("</items>", "</things>"),
+                   text.replace("<category>'M1.b'</category>\n   <cell>trim_reg</cell>\n   <values>\n"
+                                "    <value>edge-pair: (20", "<category>'V9.z'</category>\n   <cell>trim_reg"
+                                "</cell>\n   <values>\n    <value>edge-pair: (20")):
+        with pytest.raises(logic.LogicError):
+            logic.layout_violations(broken)
+
+
+def test_the_flow_must_not_write_into_the_source_tree():
+    with pytest.raises(logic.LogicError):
+        logic.outside_source(logic.ROOT / "flow" / "orfs")
+    assert logic.outside_source(logic.ROOT / "build" / "flow") == (logic.ROOT / "build" / "flow").resolve()
+
+
+# icarus runs
+
+def test_a_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic.shutil, "which", lambda tool: None)
+    with pytest.raises(logic.LogicError, match="iverilog"):
+        logic.simulate(CASES / "logic_no_finish_tb.sv", tmp_path)
+
+
+def test_a_bench_that_does_not_compile_fails(tmp_path):
+    with pytest.raises(logic.LogicError, match="compile"):
+        logic.simulate(CASES / "logic_broken_tb.sv", tmp_path)
+
+
+def test_a_bench_that_never_calls_finish_fails(tmp_path):
+    with pytest.raises(logic.LogicError, match="finish"):
+        logic.simulate(CASES / "logic_no_finish_tb.sv", tmp_path)

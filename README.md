@@ -15,8 +15,11 @@ iexp to the DAC current I0, followed by a fully differential folded-cascode OTA 
 resistive feedback.
 
 ```
+ trim[3:0] load clk rst_n (vddd)
+        |
+   trim_reg --code[3:0]--> level_shift x4 --code_hv[3:0] (vdd)--+
+                                                               v
  vc ---------------------------> converter (evic + trim_dac) --iexp, I0--+
- code_hv[3:0] (vdd levels) -------------^                                |
  iref --> bias --(10 uA to each block, vcm = vdd/2)                      v
  inp, inn ----------------------------------------------------------> gain_cell --sump, sumn--> ota + cmfb + feedback --> outp, outn
                                                                             ^                                     |
@@ -45,6 +48,9 @@ Each block is one hand-written ngspice subcircuit in `cells/`.
 | feedback | 13.4 kohm rppd in parallel with 210 fF cmim, each output to the opposite summing node | |
 | offset_loop | integrator (560 kohm, 2 pF) of outp - outn against vcm, clamped, a 640 kHz low-pass, and a degenerated injector (20 uA tail, about 27 uS) into sump and sumn with its common-mode current returned | 40 uA |
 | vga_core | all of the above, wiring only | |
+| level_shift | vddd to vdd shifter for one code bit, cross-coupled hv PMOS with NMOS keepers, powering up to the level of its start pin through a 7 fF cmim | none static |
+| trim_reg | `rtl/trim_reg.sv`: code register, reset to 8, load through two synchroniser flops and an edge flop | 3.5 uA average while clocked |
+| rocvga | vga_core, trim_reg and four level shifters, wiring only | |
 
 The converter is drawn with the kit's PCells by `layout/converter.py` (`make layout`), and
 every bench simulates its extraction. The other blocks are simulated from their schematic
@@ -54,78 +60,41 @@ netlists. The layout and its own rule checks are described in `layout/README.md`
 
 The picture is generated from the GDS by `layout/render.py`.
 
-## Ports of vga_core
+## Ports of rocvga
 
 | pin | direction | level | description |
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
+| vddd | supply | 1.08 to 1.32 V | trim logic supply, may come up after vdd |
 | iref | input | about 0.82 V | 10 uA reference current |
 | vc | input | 0 to vdd | gain control; the gain never falls as vc rises and is flat below about 1.5 V and above the clamp |
-| code3 .. code0 | input | 0 or vdd | trim code at vdd levels, static |
 | inp, inn | input | common mode 1.2 to 1.4 V | differential input |
 | outp, outn | output | common mode vdd/2 | differential output into 0.3 pF per side |
+| trim3 .. trim0 | input | vddd | trim code, taken on a load pulse |
+| load | input | vddd | load strobe; trim is taken on the third clock edge after load rises |
+| rst_n | input | vddd | reset, active low, sets the code to 8 |
+| clk | input | vddd | 50 MHz clock, needed only while a code is loaded |
+
+vga_core has the code at vdd levels on code3 .. code0 in place of the logic pins, and is
+what the DC, AC and noise benches use. The function and startup benches use rocvga.
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/rocvga.toml` that `.ci/run`
-made in a clean clone of commit 0bd7e6f (1061 s on 8 cores). An earlier whole run of the
-same circuits with five jobs gave the same figures. The figures are taken after trim, at
-the corners of the locked limits: tt (3.3 V, 27 C), slow_cold and slow_hot (ss, 3.0 V, -40
-and 85 C, worst-case passives) and fast_cold (ff, 3.6 V, -40 C, best-case passives). Every bench simulates the converter
-from its extracted layout (`build/layout/converter.gds`, capacitance extraction) and every
-other block from its schematic netlist. The worst value over the row's corners or samples
-is given.
-
-| row | bench | limit | worst | at |
-|---|---|---|---|---|
-| converter range within 0.5 dB | converter | at least 15 dB | 18.90 dB | slow_hot |
-| converter range, 30 mismatch samples | converter | at least 13 dB | 19.51 dB | tt |
-| gain span within 1 dB of a line | gain | at least 15 dB | 20.24 dB | slow_cold |
-| lowest gain in that span | gain | at most 0 dB | -2.21 dB | slow_cold |
-| highest gain in that span | gain | at least 15 dB | 17.93 dB | fast_cold |
-| -3 dB bandwidth at maximum gain | ac | at least 25 MHz | 39.6 MHz | slow_hot |
-| differential loop phase margin | loop | at least 55 deg | 72.5 deg | fast_cold |
-| common-mode loop phase margin | loop | at least 55 deg | 60.8 deg | fast_cold |
-| THD at 200 mVpp, middle gain | thd | at most -40 dB | -64.5 dB | tt |
-| supply power, worst gain | power | at most 6 mW | 4.47 mW | tt |
-| input-referred noise at 10 MHz (stretch) | noise | at most 20 nV/rtHz | 29.0 nV/rtHz, missed | tt |
-| whole core in transient, law error | function | at most 1 dB | 0.53 dB | tt |
-| whole core in transient, span | function | at least 15 dB | 16.01 dB | slow_hot |
-| start-up from a supply ramp | startup | at most 20 us | 3.33 us | slow_hot |
-| VY movement over vc (own row) | converter | at most 10 mV | 2.36 mV | slow_hot |
-| largest fall of gain with rising vc (own row) | gain | at most 0.1 dB | 0.003 dB | fast_cold |
-| largest iexp / I0 (own row) | gain | at most 13 | 11.76 | slow_cold |
-| Gm x R_deg, codes 0 and 15 (own row) | gaincell | 0.9 to 1.1 | 0.988 | slow_hot |
-| THD at 200 mVpp input, minimum gain, code 3 (own row) | thd_headroom | at most -40 dB | -48.5 dB | tt |
-| output offset over vc (own row) | offset | at most 20 mV | 1.43 mV | fast_cold |
-| output offset over vc, 30 mismatch samples (own row) | offset | at most 20 mV | 4.07 mV | tt |
-| converter follower and clamp margin (own row) | loop | at least 55 deg | 59.7 deg | fast_cold |
-| offset loop margin (own row) | loop | at least 55 deg | 85.0 deg | fast_cold |
-| gain span, 10 mismatch samples (own row) | gain | at least 15 dB | 20.64 dB | tt |
-| lowest gain, 10 mismatch samples (own row) | gain | at most 0 dB | -2.33 dB | tt |
-| highest gain, 10 mismatch samples (own row) | gain | at least 15 dB | 17.77 dB | tt |
-| differential margin, 10 mismatch samples (own row) | loop | at least 55 deg | 72.6 deg | tt |
-| common-mode margin, 10 mismatch samples (own row) | loop | at least 55 deg | 61.6 deg | tt |
-| offset loop's injector range a side (own row) | offset_loop_block | at least 7 uA | 8.91 uA | slow_cold |
+The datasheet, `doc/datasheet.rst`, gives every row's least, typical and greatest figure
+over its corners or samples, with the run that made them, the curves and the rows not
+met. Every locked row and every own row is met. The noise stretch row is missed at
+29.0 nV/rtHz against 20 nV/rtHz and gates nothing. The only entry in `signoff/pending`
+is the trim logic block's density and coverage rules, which the chip's fill meets.
 
 The loop margins include the gain cell's local follower loops, broken at the shunt
 devices' gates, as well as the output stage's loops, broken at the OTA outputs, the
-converter's follower and clamp, and the offset loop. The local follower loops set the
-worst common-mode margin (60.8 degrees against 77.7 for the output stage's own loop at
-fast_cold), and differentially the two lie within 0.1 degrees of each other. The converter's clamp cannot engage at code 15 at
-slow_cold and slow_hot, where iexp stays below the clamp level, so it has no loop there
-and is reported as open. The offset loop puts a high-pass corner of 33 to 36 kHz into the
-signal path at the slow corners (ac bench).
+converter's follower and clamp, and the offset loop. The converter's clamp cannot engage
+at code 15 at slow_cold and slow_hot, where iexp stays below the clamp level, so it has
+no loop there and is reported as open.
 
 `signoff run signoff/converter.toml` ends SIGNOFF PASS on the drawn converter: no DRC
 error, an LVS match, and a trimmed range of 19.5 to 19.9 dB on the extracted netlist
 between ideal sources at all four corners. The converter's area is 16162 um2.
-
-Not built yet, and listed in `signoff/pending`: the behavioural model, the trim logic and
-its flow, the level shifters, the rocvga top level, the remaining planted faults and the
-datasheet. Also listed there: in the recorded run over the trim codes, codes 13 to 15 give
-a highest gain of 14.0 to 14.8 dB at slow_hot, below 15 dB. The trim search has returned
-only codes 3 to 8. The recorded runs outside CI are in `doc/crossings.rst`.
 
 ## Verification
 
@@ -142,6 +111,12 @@ failed only on rows listed in `signoff/pending`, with their reasons.
 | `make codes` | runs the gain bench at all 16 trim codes at every corner, outside CI, and writes its section of `doc/crossings.rst` |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes its section of `doc/crossings.rst` |
 | `make supply`, `make noise_devices` | run `benches/supply.sp` (supply ripple into the output) or `benches/noise_devices.sp` (each device's part of the output noise) at `CORNER` (tt), outside CI |
+| `make logic` | runs the trim logic's self-checking testbench and reset test in Icarus |
+| `make flow` | runs the stock OpenROAD flow on trim_reg at 50 MHz and prints its violations and its worst setup and hold slack at the slow and fast corners |
+| `make netlist` | writes the trim logic's synthesised SPICE netlist on the kit's standard cells |
+| `make yield` | trims 200 mismatch seeds at every corner on the converter alone and writes `doc/yield.rst` with the model's gain law of each part, outside CI |
+| `make curves` | runs `benches/response.sp` and `benches/noise_spectrum.sp` at tt and draws the datasheet's curves into `doc/curves/` from a whole run's records (`CURVES_RUN`, `CURVES_NAME`) |
+| `make input_cm` | runs the gain and thd_headroom benches with the input common mode at 1.2 and 1.4 V, in copies of the decks, at `INPUT_CM_CORNER` (slow_cold), outside CI |
 
 `.ci/run` installs what the tests need, runs `make test`, prints `signoff/pending` and the
 run time, and fails on SIGNOFF FAIL or ERROR.
@@ -157,10 +132,8 @@ Every bench of the core is a plain ngspice deck in `benches/`, run as a command 
 through the trim search (`python3 -m rocvga.trim DECK`). The search runs the converter at
 all 16 codes in one ngspice run, at 27 C and 3.3 V with the corner's process and passives,
 fits each curve to an exponential with free scale and slope, and runs the deck at the code
-with the widest range within 0.5 dB. Its record is kept in `build/trim_cache`, under a
-digest of the search deck, the corner's header (process, temperature, seed) and the cells,
-so that the benches of one corner and sample share one search. The folder must be removed
-after a change of the kit or of ngspice. The windows, the loop margins, the sine fit of the
+with the widest range within 0.5 dB. Every bench runs its own search, and no bench reads
+another's records. The windows, the loop margins, the sine fit of the
 function bench and the distortion are measured in `rocvga/`, which has its own tests in
 `tests/`. The block testbenches that size a block (`gaincell.sp`, `offset_loop_block.sp`,
 `converter_block_search.sp`) are plain decks in the same folder.
@@ -170,11 +143,29 @@ order. The trim search instantiates the same two first, and ngspice draws a mism
 sample's devices in instance order, so only then does a sample keep its draw between the
 search and the bench.
 
+The trim logic acts in the function and startup benches as the stock flow's synthesised
+netlist (17 cells, 350 transistors) on the kit's standard-cell SPICE models, not through
+d_cosim. Each of those benches runs the flow's synthesis into its own run folder first
+(`python3 -m rocvga.logic netlist`, about 5 s). The logic's own benches are Icarus runs
+(`benches/trim_reg_tb.sv`, `benches/trim_reg_reset_tb.sv`), and the flow runs a copy of
+the stock OpenROAD flow with the settings in `flow/`, outside the source tree. The kit's
+standard-cell Verilog does not compile in Icarus, so no gate-level Icarus run exists.
+
+The behavioural model (`rocvga/model.py`) is its own command bench. At each corner it
+trims the part, fits the converter, the gain cell and the output stage from block runs
+between ideal sources, sweeps the whole core on transistors, and prints the worst gain
+difference over the transistors' 1 dB window and the model's input-referred noise.
+
 The planted faults are `[[fault]]` entries of the two configurations, each a patch in
-`tests/faults/` that `signoff run` applies to a copy: a DAC unit source wired to the wrong
-bit, which LVS must refuse, and the offset loop's injector drains crossed, which the
-offset row must catch.
+`tests/faults/` that `signoff run` applies to a copy:
+
+| fault | what it does | caught by |
+|---|---|---|
+| `dac_unit_on_wrong_bit` | a DAC unit source wired to the wrong bit in the layout | LVS of `signoff/converter.toml` |
+| `offset_injector_crossed` | the offset loop's injector drains crossed | offset row |
+| `feedback_resistor_long` | both feedback resistors drawn at twice their length, so the model's Z_T and every gain rise by 6 dB and the feedback pole halves | bandwidth row |
+| `trim_reg_level_load` | the load synchroniser's edge flop dropped, so a held load is taken on every clock | logic_bench row |
 
 The design review and its coverage are in `doc/design_review.rst`. Design failures met on
 the way are in `doc/design_notes.rst`. The recorded runs outside CI are in
-`doc/crossings.rst`.
+`doc/crossings.rst` and `doc/yield.rst`.
