@@ -86,6 +86,9 @@ met. Every locked row and every own row is met. The noise stretch row is missed 
 29.0 nV/rtHz against 20 nV/rtHz and gates nothing. The only entry in `signoff/pending`
 is the trim logic block's density and coverage rules, which the chip's fill meets.
 
+The figures come from the CI run of commit 1e3cfe3 (`.ci/run` in a clean clone, 1334 s on
+8 cores), which ended SIGNOFF PASS on both configurations.
+
 The loop margins include the gain cell's local follower loops, broken at the shunt
 devices' gates, as well as the output stage's loops, broken at the OTA outputs, the
 converter's follower and clamp, and the offset loop. The converter's clamp cannot engage
