@@ -1,9 +1,7 @@
 rocvga whole circuit in transient: codes 7 and 8 loaded, then the trimmed code and a tone through eight gain steps
 .include ../cells/rocvga.spice
 .include ../cells/vga_core.spice
-* the trim command reads every .include path as written, and this one is the
-* run folder's, so it is included with .inc
-.inc $SIGNOFF_DIR/trim_reg.spice
+.include $SIGNOFF_DIR/trim_reg.spice
 .param trim_code = 8
 .param vin_cm = 1.3
 .param bit3 = {floor(trim_code / 8)}

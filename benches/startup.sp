@@ -2,9 +2,7 @@ rocvga start-up from a supply ramp, the logic supply after it, then the trim cod
 .include ../cells/rocvga.spice
 .include ../cells/vga_core.spice
 .include drive.spice
-* the trim command reads every .include path as written, and this one is the
-* run folder's, so it is included with .inc
-.inc $SIGNOFF_DIR/trim_reg.spice
+.include $SIGNOFF_DIR/trim_reg.spice
 .param trim_code = 8
 .param vin_cm = 1.3
 

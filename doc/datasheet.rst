@@ -87,10 +87,11 @@ Electrical characteristics
 
 Every figure below comes from the CI run of commit 1e3cfe3 (``.ci/run`` in a clean clone,
 1334 s on 8 cores), and the table is generated from that run's values by
-``scripts/characteristics.py``. Figures marked transistors come from the whole circuit,
-with the converter simulated from its extracted layout and every other block from its
-schematic with estimated wire loads. Figures marked model come from the behavioural
-model. Min and max are taken over the row's corners or mismatch samples. Typ is the tt
+``scripts/characteristics.py``. Figures marked "extracted converter, schematic elsewhere"
+come from the whole circuit or a bench around the converter, with the converter
+simulated from its extracted layout and every other block from its schematic with
+estimated wire loads. Figures marked schematic come from a block alone. Figures marked
+model come from the behavioural model. Min and max are taken over the row's corners or mismatch samples. Typ is the tt
 figure, or the median of the samples where a row runs on samples alone. Every row is met
 except the noise stretch row.
 

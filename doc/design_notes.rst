@@ -385,7 +385,8 @@ Parameters unreadable in the control block
 Kit models missing in the yield run
    The yield script first passed relative run folders, and with them a relative
    initialisation folder, while ngspice ran inside the run folder. The compiled PSP models
-   were not loaded and every device was unknown. The script now uses absolute folders.
+   were not loaded and every device was unknown. rocvga/spice.py now resolves every run
+   folder to an absolute path.
 
 Factor of 2 in the transimpedance
    The output stage's block deck drives one differential current source between the
@@ -463,6 +464,6 @@ Function bench twice as long
 
 Include path with a variable
    ``.include $SIGNOFF_DIR/trim_reg.spice`` failed with a missing file, because
-   rocvga/spice.py reads every .include path as written. The two decks use .inc for the
-   generated netlist.
-
+   rocvga/spice.py read every .include path as written while ngspice expands variables
+   in it. The decks first used .inc to hide the line from the trim command, and
+   rocvga/spice.py now expands variables as ngspice does.

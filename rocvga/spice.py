@@ -49,18 +49,20 @@ def compose(title, body, netlist=None):
 
 
 def included(body):
-    """The files that a deck body includes, by the index of their line."""
+    """The files that a deck body includes, by the index of their line, with variables expanded
+    as ngspice expands them."""
     found = {}
     for index, line in enumerate(body):
         match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
         if match:
-            found[index] = Path(match[1])
+            found[index] = Path(os.path.expandvars(match[1]))
     return found
 
 
 def run(deck, folder, name):
     """Run a deck in batch mode in the folder. Returns ngspice's output; raises on any error."""
-    folder = Path(folder)
+    # absolute, because ngspice runs inside the folder and reads the models through it
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     source = folder / f"{name}.sp"
     source.write_text(deck)

@@ -46,3 +46,21 @@ def test_every_row_is_printed(tmp_path):
     text = characteristics.table(characteristics.read(write(tmp_path / "values.csv", rows)), "a run")
     assert text.count("   * - ") == len(characteristics.ROWS) + 1
     assert "from the values of a run" in text.splitlines()[0]
+
+
+def test_readme_table_replaces_only_the_marked_block(tmp_path):
+    rows = [(row, "tt", 2.5) for row, *_ in characteristics.ROWS]
+    values = characteristics.read(write(tmp_path / "values.csv", rows))
+    text = f"intro\n{characteristics.README_START}\nstale table\n{characteristics.README_END}\nrest\n"
+    new = characteristics.with_readme_table(text, values, "a run")
+    assert new.startswith("intro\n") and new.endswith("\nrest\n") and "stale table" not in new
+    assert new.count("| 2.5 | 2.5 | 2.5 |") == len(characteristics.ROWS)
+    assert "From the values of a run." in new
+
+
+def test_readme_without_markers_or_with_two_fails(tmp_path):
+    values = characteristics.read(write(tmp_path / "values.csv", [(r, "tt", 1.0) for r, *_ in characteristics.ROWS]))
+    for text in ("no markers\n", characteristics.README_START * 2 + characteristics.README_END,
+                 characteristics.README_END + characteristics.README_START):
+        with pytest.raises(ValueError):
+            characteristics.with_readme_table(text, values, "a run")

@@ -77,3 +77,9 @@ def test_deck_needs_one_trim_code():
         with pytest.raises(spice.SimulationError):
             trim.with_code(spice.deck_body(CASES / name), 5)
     assert trim.with_code([".param trim_code=8", "r1 a 0 1"], 5) == [".param trim_code = 5", "r1 a 0 1"]
+
+
+def test_included_expands_variables_as_ngspice_does(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    body = ["x1 a b c", ".include $SIGNOFF_DIR/trim_reg.spice", '.include "/cells/core.spice"']
+    assert spice.included(body) == {1: tmp_path / "trim_reg.spice", 2: Path("/cells/core.spice")}
