@@ -9,6 +9,7 @@ import subprocess
 import sys
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -23,9 +24,9 @@ NOMINAL = YIELD / "nominal"
 DOC = Path("doc/yield.rst")
 COMMAND = "make yield"
 
-CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "slow_hot_high"]
 # every part is trimmed at 27 C and 3.3 V, so corners that share process and passives share a search
-GROUPS = {"tt": ["tt"], "slow": ["slow_cold", "slow_hot"], "fast": ["fast_cold"]}
+GROUPS = {"tt": ["tt"], "slow": ["slow_cold", "slow_hot", "slow_hot_high"], "fast": ["fast_cold"]}
 MISMATCH = re.compile(r"^(\.lib\s+\S+\s+)((?:mos|res|cap|hbt)_[a-z]+)\s*$", re.I)
 
 
@@ -94,8 +95,14 @@ def record_path(corner, seed):
     return YIELD / "records" / corner / f"seed_{seed:03d}.json"
 
 
-def curve(converter):
-    return {"vc": converter.vc.tolist(), "iexp": converter.iexp.tolist(), "i0": converter.i0}
+def curve(folder, converter):
+    """A part's converter curve and its own gain cell, run at the I0 of the same code."""
+    return {"vc": converter.vc.tolist(), "iexp": converter.iexp.tolist(), "i0": converter.i0,
+            "gain_cell": plain(model.run_gain_cell(folder, converter))}
+
+
+def plain(block):
+    return {key: value.tolist() if isinstance(value, np.ndarray) else value for key, value in asdict(block).items()}
 
 
 def part(seed, group, fixed):
@@ -115,8 +122,8 @@ def part(seed, group, fixed):
         entry = {"seed": seed, "corner": corner, "code": code, "fixed_code": fixed, "ranges": ranges}
         try:
             folder = use(mismatch_header(corner, seed), base / corner)
-            entry["trimmed"] = curve(model.run_converter(folder, code))
-            entry["fixed"] = entry["trimmed"] if fixed == code else curve(model.run_converter(folder, fixed))
+            entry["trimmed"] = curve(folder, model.run_converter(folder, code))
+            entry["fixed"] = entry["trimmed"] if fixed == code else curve(folder, model.run_converter(folder, fixed))
         except (spice.SimulationError, ValueError, OSError) as error:
             entry["error"] = f"converter: {error}"
         write(corner, seed, entry)
@@ -141,24 +148,26 @@ def run(seeds, jobs):
 
 # record
 
-def blocks(corner, fixed):
-    """The corner's nominal gain cell and output stage, one block run each, at the fixed code's I0."""
+def blocks(corner):
+    """The corner's nominal output stage, from one block run."""
     path = YIELD / "blocks" / f"{corner}.json"
     if not path.exists():
         folder = use((nominal_folder(corner) / "header.spice").read_text(), YIELD / "blocks" / corner)
-        converter = model.run_converter(folder, fixed)
-        found = model.parameters(converter, model.run_gain_cell(folder, converter), model.run_output_stage(folder))
-        path.write_text(json.dumps(found))
-    found = json.loads(path.read_text())
-    cell = {key: np.asarray(value) if isinstance(value, list) else value for key, value in found["gain_cell"].items()}
-    return model.GainCell(**cell), model.OutputStage(**found["output_stage"])
+        path.write_text(json.dumps(plain(model.run_output_stage(folder))))
+    return model.OutputStage(**json.loads(path.read_text()))
 
 
-def figures(path, cell, stage):
+def gain_cell(found):
+    return model.GainCell(**{key: np.asarray(value) if isinstance(value, list) else value
+                             for key, value in found.items()})
+
+
+def figures(path, stage):
     """Converter range, gain span and lowest gain of one part at its trimmed and at the fixed code.
 
-    The converter range is taken on the converter's 10 mV sweep, as the converter bench takes
-    it, and the gain law on every second point, the gain bench's 20 mV step."""
+    The gain law takes the part's own gain cell, run at the I0 of the same code. The converter
+    range is taken on the converter's 10 mV sweep, as the converter bench takes it, and the gain
+    law on every second point, the gain bench's 20 mV step."""
     entry = json.loads(path.read_text())
     if "error" in entry:
         raise spice.SimulationError(entry["error"])
@@ -166,6 +175,7 @@ def figures(path, cell, stage):
     for kind in ("trimmed", "fixed"):
         converter = model.Converter(np.asarray(entry[kind]["vc"]), np.asarray(entry[kind]["iexp"]),
                                     entry[kind]["i0"])
+        cell = gain_cell(entry[kind]["gain_cell"])
         vc = converter.vc[::2]
         span = window.widest(vc, model.gain_db(converter, cell, stage, vc), model.LAW_DB)
         found[kind] = {"range_db": window.exponential(converter.vc, converter.iexp, trim.TOLERANCE_DB).span,
@@ -173,9 +183,9 @@ def figures(path, cell, stage):
     return found
 
 
-def evaluate(corner, seed, cell, stage):
+def evaluate(corner, seed, stage):
     try:
-        return corner, seed, figures(record_path(corner, seed), cell, stage)
+        return corner, seed, figures(record_path(corner, seed), stage)
     except (spice.SimulationError, ValueError, KeyError, TypeError) as error:
         return corner, seed, str(error).splitlines()[0][:160]
 
@@ -218,8 +228,8 @@ def write_record(seeds, jobs):
     bounds = limits()
     tasks = []
     for corner in CORNERS:
-        cell, stage = blocks(corner, fixed)
-        tasks += [(corner, seed, cell, stage) for seed in range(1, seeds + 1) if record_path(corner, seed).exists()]
+        stage = blocks(corner)
+        tasks += [(corner, seed, stage) for seed in range(1, seeds + 1) if record_path(corner, seed).exists()]
     results, failures, codes = {corner: [] for corner in CORNERS}, [], {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         mapped = (pool.map if jobs > 1 else map)(evaluate, *zip(*tasks)) if tasks else []
@@ -238,9 +248,9 @@ def write_record(seeds, jobs):
             "search and one code. Its converter is then run between ideal sources at every corner at that code, "
             "and again at code "
             f"{fixed}, which the nominal tt part picks. The gain law of each part comes from the behavioural "
-            "model with that part's converter curve and the corner's nominal gain cell and output stage, each "
-            f"taken from one block run at the nominal part's I0 at code {fixed}. A part whose search or "
-            "converter run fails is counted as failed and listed below.", "",
+            "model with that part's converter curve, its own gain cell run between ideal sources at the I0 of "
+            "the same code, and the corner's nominal output stage from one block run. A part whose search, "
+            "converter run or gain cell run fails is counted as failed and listed below.", "",
             "The corners are those of the specification.", "", *corner_table(),
             "The limits are those of the converter's mismatch row, the gain span row and the lowest gain row. "
             "The last column counts the parts beyond the limit.", ""]

@@ -289,10 +289,11 @@ def test_a_mismatch_header_names_each_mismatch_section_and_the_seed(tmp_path, mo
             yield_script.mismatch_header("slow_cold", 17)
 
 
-def part_record(path, seed, scale):
+def part_record(path, seed, scale, r_deg=R_DEG):
     vc = np.linspace(0, 3.0, 61)
     iexp = I0 * np.clip(np.exp(2.3 * (vc - 1.5)), 1, 10 * scale)
-    curve = {"vc": vc.tolist(), "iexp": iexp.tolist(), "i0": I0}
+    curve = {"vc": vc.tolist(), "iexp": iexp.tolist(), "i0": I0,
+             "gain_cell": yield_script.plain(ideal_cell(r_deg=r_deg))}
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({"seed": seed, "code": 6, "fixed_code": 5, "trimmed": curve, "fixed": curve}))
 
@@ -302,7 +303,7 @@ def test_the_record_lists_failed_and_garbled_parts_and_fails(tmp_path, monkeypat
     monkeypatch.setattr(yield_script, "DOC", tmp_path / "yield.rst")
     monkeypatch.setattr(yield_script, "CORNERS", ["tt"])
     monkeypatch.setattr(yield_script, "prepare", lambda: 5)
-    monkeypatch.setattr(yield_script, "blocks", lambda corner, fixed: (ideal_cell(), ideal_stage()))
+    monkeypatch.setattr(yield_script, "blocks", lambda corner: ideal_stage())
     part_record(yield_script.record_path("tt", 1), 1, 1.0)
     part_record(yield_script.record_path("tt", 2), 2, 0.5)
     assert yield_script.write_record(2, 1) == 0
@@ -320,3 +321,23 @@ def test_the_record_lists_failed_and_garbled_parts_and_fails(tmp_path, monkeypat
     assert failed == [["tt", "3"], ["tt", "4"]]
     assert "search: timestep too small" in text
     assert "Records are missing for 1 at tt." in text
+
+
+@pytest.mark.parametrize("degenerations", [(R_DEG, 2 * R_DEG), (2 * R_DEG, R_DEG)])
+def test_each_part_takes_its_own_gain_cell(tmp_path, monkeypatch, degenerations):
+    monkeypatch.setattr(yield_script, "YIELD", tmp_path)
+    monkeypatch.setattr(yield_script, "blocks", lambda corner: ideal_stage())
+    for seed, r_deg in enumerate(degenerations, 1):
+        part_record(yield_script.record_path("tt", seed), seed, 1.0, r_deg)
+    low = [yield_script.figures(yield_script.record_path("tt", seed), ideal_stage())["trimmed"]["low_db"]
+           for seed in (1, 2)]
+    # twice the degeneration halves the gain cell's transconductance
+    difference = low[0] - low[1] if degenerations[0] < degenerations[1] else low[1] - low[0]
+    assert difference == pytest.approx(SIX_DB, abs=0.05)
+
+    path = yield_script.record_path("tt", 3)
+    part_record(path, 3, 1.0)
+    entry = json.loads(path.read_text())
+    del entry["trimmed"]["gain_cell"]
+    path.write_text(json.dumps(entry))
+    assert isinstance(yield_script.evaluate("tt", 3, ideal_stage())[2], str)
