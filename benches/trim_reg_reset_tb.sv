@@ -19,7 +19,7 @@ module trim_reg_reset_tb;
     for (int bit_index = 0; bit_index < 4; bit_index++)
       if (code[bit_index] !== 1'b0 && code[bit_index] !== 1'b1) begin
         unknown++;
-        $display("UNKNOWN at %0t ns (%s): code %b", $time, where, code);
+        $display("UNKNOWN at %0.1f ns (%s): code %b", $realtime, where, code);
       end
   endtask
 

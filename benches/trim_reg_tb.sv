@@ -54,7 +54,7 @@ module trim_reg_tb;
     if (code !== expected) begin
       failures++;
       if (failures <= REPORTED)
-        $display("FAIL at %0t ns (%s): code %b, expected %b", $time, where, code, expected);
+        $display("FAIL at %0.1f ns (%s): code %b, expected %b", $realtime, where, code, expected);
     end
   endtask
 
