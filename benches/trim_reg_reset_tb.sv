@@ -75,6 +75,18 @@ module trim_reg_reset_tb;
     #4 rst_n = 1'b1;
     #1 check("after the reset pulse, clock stopped");
 
+    // reset with load unknown and the clock running, released with load held high. a load
+    // synchroniser left out of the reset carries the unknown past the release into the code.
+    rst_n = 1'b0;
+    trim = 4'd5;
+    #1 check("reset, load unknown");
+    clocks_checked(3, "reset, clock running, load unknown");
+    load = 1'b1;
+    #3 rst_n = 1'b1;
+    clocks_checked(6, "released, load held high");
+    load = 1'b0;
+    clocks_checked(3, "released, load low");
+
     $display("checks = %0d", checks);
     $display("unknown_outputs = %0d", unknown);
     $finish;

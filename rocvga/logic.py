@@ -24,6 +24,9 @@ ELECTRICAL = ("max slew", "max fanout", "max cap")
 
 BENCHES = {"failures": ROOT / "benches/trim_reg_tb.sv",
            "unknown_outputs": ROOT / "benches/trim_reg_reset_tb.sv"}
+CELL_VERILOG = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+CELL_LIBRARY = "sg13g2_stdcell.v"
+CELL_PRIMITIVES = "sg13g2_udp.v"
 
 SYNTH_MINUTES = 5
 FLOW_MINUTES = 12
@@ -47,10 +50,13 @@ TOKEN = re.compile(r"\\\S+|[A-Za-z_][\w$]*|\d+'[bBhHdDoO][0-9a-fA-FxXzZ_]+|\d+|[
 
 
 def tokenize(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = re.sub(r"\(\*.*?\*\)", " ", text, flags=re.S)
-    text = re.sub(r"//[^\n]*", " ", text)
+    text = re.sub(r"\(\*.*?\*\)", " ", _without_comments(text), flags=re.S)
     return TOKEN.findall(text)
+
+
+def _without_comments(text):
+    # one pass, because the kit's banner lines (//*****) hold a block comment's opening
+    return re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
 
 
 class Reader:
@@ -288,8 +294,8 @@ def count(log, name):
     return int(match[1])
 
 
-def simulate(testbench, folder):
-    """Compile a testbench with the RTL in Icarus and run it; returns the simulator's output."""
+def simulate(testbench, folder, sources=(RTL,)):
+    """Compile a testbench with the design's sources in Icarus and run it; returns the simulator's output."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise LogicError(f"{tool} is not installed")
@@ -297,7 +303,8 @@ def simulate(testbench, folder):
     folder.mkdir(parents=True, exist_ok=True)
     image = (folder / f"{testbench.stem}.vvp").resolve()
     image.unlink(missing_ok=True)
-    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image), str(testbench), str(RTL)]
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", testbench.stem, "-o", str(image),
+               str(testbench), *map(str, sources)]
     compiled = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / f"{testbench.stem}.compile.log").write_text(compiled.stdout)
     if compiled.returncode != 0 or not image.exists():
@@ -315,15 +322,76 @@ def simulate(testbench, folder):
     return ran.stdout
 
 
-def bench(folder):
+def bench(folder, sources=(RTL,)):
     """Each testbench's count, in the order of BENCHES."""
     figures = {}
     for name, testbench in BENCHES.items():
-        log = simulate(testbench, folder)
+        log = simulate(testbench, folder, sources)
         if count(log, "checks") == 0:
             raise LogicError(f"{testbench.name} made no check")
         figures[name] = count(log, name)
     return figures
+
+
+# gate-level icarus
+
+def untimed_cells(text):
+    """The kit's cell Verilog with its specify blocks stripped and each delayed net tied to its input.
+
+    Icarus cannot compile the kit's specify blocks (ifnone on edge-sensitive paths). Their timing
+    checks are also what drives the delayed nets that the flops' primitives read, so without a shim
+    those nets would float.
+    """
+    text = _without_comments(text)
+    depth = None
+    for keyword in re.findall(r"\b(module|endmodule|specify|endspecify)\b", text):
+        if keyword == "module" and depth is None:
+            depth = 0
+        elif keyword == "specify" and depth == 0:
+            depth = 1
+        elif keyword == "endspecify" and depth == 1:
+            depth = 0
+        elif keyword == "endmodule" and depth == 0:
+            depth = None
+        else:
+            raise LogicError(f"the cell library has '{keyword}' out of place")
+    if depth is not None:
+        raise LogicError("the cell library ends inside a module")
+    text = re.sub(r"\bspecify\b.*?\bendspecify\b", "", text, flags=re.S)
+
+    def shim(module):
+        name, body = module[1], module[2]
+        inputs = set()
+        for declaration in re.findall(r"\binput\b([^;]*);", body):
+            inputs.update(re.findall(r"[A-Za-z_]\w*", re.sub(r"\[[^\]]*\]", " ", declaration)))
+        ties = []
+        for net in sorted(set(re.findall(r"\bdelayed_(\w+)", body))):
+            if net not in inputs:
+                raise LogicError(f"{name} has the delayed net delayed_{net} but no input {net}")
+            ties.append(f"  assign delayed_{net} = {net};\n")
+        return f"module {name}{body}" + "".join(ties) + "endmodule"
+
+    text, modules = re.subn(r"\bmodule\s+(\w+)\b(.*?)\bendmodule\b", shim, text, flags=re.S)
+    if modules == 0:
+        raise LogicError("the cell library holds no module")
+    if "delayed_" in re.sub(r"\bmodule\b.*?\bendmodule\b", "", text, flags=re.S):
+        raise LogicError("the cell library has a delayed net outside its modules")
+    return text
+
+
+def gate_bench(netlist, folder):
+    """The Icarus benches on a gate-level netlist of trim_reg, on the kit's untimed cell Verilog."""
+    netlist, folder = Path(netlist), Path(folder)
+    kit = Path(setting("PDK_ROOT"), CELL_VERILOG)
+    for path in (netlist, kit / CELL_LIBRARY, kit / CELL_PRIMITIVES):
+        if not path.is_file():
+            raise LogicError(f"{path} does not exist")
+    # refuses anything but a flat netlist of cells, so the RTL can never stand in
+    read_module(netlist.read_text(), TOP)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = folder / "sg13g2_stdcell_untimed.v"
+    cells.write_text(untimed_cells((kit / CELL_LIBRARY).read_text()))
+    return bench(folder, [netlist, cells, kit / CELL_PRIMITIVES])
 
 
 # stock flow
@@ -510,7 +578,10 @@ def flow(folder):
     orfs(work, ["drc"], log_name="drc.log", fresh=False)
     orfs(work, ["run", f"RUN_SCRIPT={CORNER_SCRIPT}", "RUN_LOG_NAME_STEM=7_corners"],
          log_name="corners.log", fresh=False)
-    return flow_figures(work)
+    figures = flow_figures(work)
+    gate = gate_bench(results(work) / "6_final.v", Path(folder) / "gate")
+    figures.update({f"gate_{name}": value for name, value in gate.items()})
+    return figures
 
 
 def outside_source(path):
@@ -540,7 +611,8 @@ def main(argv=None):
     make.add_argument("out", type=Path)
     run = commands.add_parser("bench", help="run the Icarus testbench and the reset test")
     run.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
-    route = commands.add_parser("flow", help="place, route and time trim_reg with the stock flow")
+    route = commands.add_parser("flow", help="place, route and time trim_reg with the stock flow, "
+                                "and run the Icarus benches on its routed netlist")
     route.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
 

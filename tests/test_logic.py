@@ -1,5 +1,7 @@
+import re
 from pathlib import Path
 
+import klayout.db
 import pytest
 
 from rocvga import logic
@@ -164,3 +166,74 @@ def test_a_bench_that_does_not_compile_fails(tmp_path):
 def test_a_bench_that_never_calls_finish_fails(tmp_path):
     with pytest.raises(logic.LogicError, match="finish"):
         logic.simulate(CASES / "logic_no_finish_tb.sv", tmp_path)
+
+
+# gate-level icarus
+
+def kit_cells():
+    return Path(logic.setting("PDK_ROOT"), logic.CELL_VERILOG)
+
+
+def test_the_shim_ties_each_delayed_net_to_its_input():
+    text = logic.untimed_cells((CASES / "logic_timed_cells.v").read_text())
+    assert "specify" not in text and "$setuphold" not in text
+    flop = text[text.index("module cell_flop"):text.index("endmodule")]
+    for net in ("CLK", "D", "RESET_B"):
+        assert f"assign delayed_{net} = {net};" in flop
+    gate = text[text.index("module cell_and"):]
+    assert "and (X, A, B);" in gate and "assign" not in gate
+
+
+def test_a_garbled_cell_library_fails():
+    text = (CASES / "logic_timed_cells.v").read_text()
+    unclosed = text.replace("\tendspecify\n\nendmodule\n`endcelldefine\n\n`timescale", "\nendmodule\n`timescale")
+    assert unclosed != text
+    for broken in (unclosed,
+                   text.replace("endmodule", "", 1),
+                   text.replace("input CLK, D, RESET_B;", "input CLK, D;"),
+                   text + "wire delayed_E;\n",
+                   "`timescale 1ns/10ps\n",
+                   ""):
+        with pytest.raises(logic.LogicError):
+            logic.untimed_cells(broken)
+
+
+def test_kit_cells_give_their_function(tmp_path):
+    cells = tmp_path / "cells.v"
+    cells.write_text(logic.untimed_cells((kit_cells() / logic.CELL_LIBRARY).read_text()))
+    log = logic.simulate(CASES / "logic_cell_tb.sv", tmp_path, [cells, kit_cells() / logic.CELL_PRIMITIVES])
+    assert logic.count(log, "checks") == 13
+    assert logic.count(log, "failures") == 0
+
+
+def test_kit_cells_without_the_shim_fail(tmp_path):
+    cells = tmp_path / "cells.v"
+    text = logic.untimed_cells((kit_cells() / logic.CELL_LIBRARY).read_text())
+    cells.write_text("\n".join(line for line in text.splitlines() if "assign delayed_" not in line))
+    log = logic.simulate(CASES / "logic_cell_tb.sv", tmp_path, [cells, kit_cells() / logic.CELL_PRIMITIVES])
+    assert logic.count(log, "failures") >= 4
+
+
+def test_the_routed_netlist_passes_both_benches(tmp_path):
+    figures = logic.gate_bench(CASES / "logic_trim_reg_routed.v", tmp_path)
+    assert figures == {"failures": 0, "unknown_outputs": 0}
+    assert (tmp_path / "sg13g2_stdcell_untimed.v").exists()
+
+
+def test_a_load_synchroniser_without_reset_leaves_unknown_outputs(tmp_path):
+    text = (CASES / "logic_trim_reg_routed.v").read_text()
+    tied, count = re.subn(r"(\\load_sync\[\d\]\$_DFF_PN0_\s+\(\.RESET_B\()reset_n", r"\1net", text)
+    assert count == 3
+    netlist = tmp_path / "trim_reg.v"
+    netlist.write_text(tied)
+    assert logic.gate_bench(netlist, tmp_path)["unknown_outputs"] > 0
+
+
+def test_the_gate_bench_refuses_rtl_and_missing_files(tmp_path, monkeypatch):
+    with pytest.raises(logic.LogicError):
+        logic.gate_bench(logic.RTL, tmp_path)
+    with pytest.raises(logic.LogicError, match="exist"):
+        logic.gate_bench(tmp_path / "none.v", tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(logic.LogicError, match="exist"):
+        logic.gate_bench(CASES / "logic_trim_reg_routed.v", tmp_path)
