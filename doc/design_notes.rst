@@ -419,14 +419,40 @@ Hold buffers from the clock uncertainty
    hold.
 
 Density rules on a small block
-   The kit's KLayout deck flags 15 density and coverage rules over the whole block, and
-   13 remain with the flow's fill. They are met by the chip's fill. The flow prints them as
-   density_rules_open, outside violations, and they are listed in signoff/pending.
+   The flow checks the block with the platform's sg13g2_minimal.lydrc, which reports the
+   global density and coverage rules of each layer with their minimum and maximum in one
+   category (M1.j/k, AFil.g/g1, TM1.c/d). The first filter dropped every rule whose
+   description named density or coverage, so a block over a maximum density would have
+   passed. Only the minimum rules now stay out of the violations figure, because the chip's
+   fill meets them. A marker of a joined category counts unless the block's own density of
+   that layer, measured on the final GDS with fill and without slits, lies below the
+   category's range. In the flow run ``python3 -m rocvga.logic flow --out build/work/flow``
+   all 15 flagged categories lie below their minimum (Activ 10.8 %, GatPoly 10.5 %, Metal1
+   8.4 %, Metal2 to Metal5 0.5 to 1.3 %, TopMetal1 18.0 %, TopMetal2 16.9 %), so 15 stay
+   open in density_rules_open and the violations figure is 0.
 
-No gate-level Icarus run
-   The kit's standard-cell Verilog does not compile in Icarus (ifnone with an
-   edge-sensitive path), even without specify blocks, so the gate-level netlist is
-   simulated only in ngspice.
+Gate-level Icarus run
+   The kit's standard-cell Verilog does not compile in Icarus as shipped, because its
+   specify blocks hold ifnone on edge-sensitive paths. Without the specify blocks it
+   compiles, but the delayed nets that the timing checks drove into the flops' primitives
+   then float. The flow bench writes the library into its run folder with the specify
+   blocks stripped and each delayed net assigned from its input, and runs both testbenches
+   on the routed netlist without delays. The same flow run gives 0 failures and 0 unknown
+   outputs.
+
+Reset test passed a load synchroniser without reset
+   In RTL, an unknown load_edge takes the else branch of the code register, so a load
+   synchroniser left out of the reset gave no unknown output. The test also released the
+   reset with load low, and the two clocks of the reset synchroniser flushed the unknown
+   flops before the code register left reset. The reset test now also releases the reset
+   with load held high after an unknown load during reset, and it runs on the routed
+   netlist. With the synchroniser's reset removed, the RTL reset test gives 0 unknown
+   outputs and the gate-level one 42.
+
+Bench times in picoseconds
+   The testbenches printed $time with %t beside the word ns, but %t prints in the
+   simulation's precision of 1 ps, so a failure at 5740 ns read 5740000 ns. They now
+   print $realtime in ns.
 
 Reset test without a reset edge
    In Icarus, an rst_n that starts at 0 from a declaration has no negative edge, so the

@@ -8,6 +8,9 @@ import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
+from typing import NamedTuple
+
+import klayout.db
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow/config.mk"
@@ -513,8 +516,88 @@ def one_count(report, label):
     return int(match[1])
 
 
-def layout_violations(lyrdb):
-    """Markers of a KLayout report database, split into layout rules and density rules."""
+# minimum density and coverage rules of the flow's deck (the platform's sg13g2_minimal.lydrc), which
+# the chip's fill meets and a block alone cannot, so they stay open. most share a category with their
+# maximum, so such a marker counts unless the block's density lies below the category's range.
+MINIMUM_DENSITY_RULES = {
+    # category: (minimum rule, layer)
+    "AFil.g/g1": ("AFil.g", "Activ"),
+    "AFil.g2/g3": ("AFil.g2", "Activ"),
+    "GFil.g": ("GFil.g", "GatPoly"),
+    "M1.j/k": ("M1.j", "Metal1"),
+    "M2.j/k": ("M2.j", "Metal2"),
+    "M3.j/k": ("M3.j", "Metal3"),
+    "M4.j/k": ("M4.j", "Metal4"),
+    "M5.j/k": ("M5.j", "Metal5"),
+    "M1Fil.h/k": ("M1Fil.h", "Metal1"),
+    "M2Fil.h/k": ("M2Fil.h", "Metal2"),
+    "M3Fil.h/k": ("M3Fil.h", "Metal3"),
+    "M4Fil.h/k": ("M4Fil.h", "Metal4"),
+    "M5Fil.h/k": ("M5Fil.h", "Metal5"),
+    "TM1.c/d": ("TM1.c", "TopMetal1"),
+    "TM2.c/d": ("TM2.c", "TopMetal2"),
+}
+
+# layer number and whether its slits are cut out, as the deck derives each density layer
+DENSITY_LAYERS = {"Activ": (1, False), "GatPoly": (5, False), "Metal1": (8, True), "Metal2": (10, True),
+                  "Metal3": (30, True), "Metal4": (50, True), "Metal5": (67, True),
+                  "TopMetal1": (126, True), "TopMetal2": (134, True)}
+FILLER = 22
+SLIT = 24
+
+
+class Block(NamedTuple):
+    size_um: tuple
+    density: dict
+
+
+def block_density(gds):
+    """The top cell's size and each layer's density over its box, with fill and without slits."""
+    path = Path(gds)
+    if not path.is_file():
+        raise LogicError(f"{path} does not exist")
+    layout = klayout.db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LogicError(f"{path} is no layout: {error}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LogicError(f"{path} has {len(tops)} top cells, not one")
+    box = tops[0].bbox()
+    if box.empty() or box.area() == 0:
+        raise LogicError(f"{path} is empty")
+
+    def shapes(number, datatype):
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            return klayout.db.Region()
+        return klayout.db.Region(tops[0].begin_shapes_rec(index))
+
+    window = klayout.db.Region(box)
+    density = {}
+    for name, (number, slotted) in DENSITY_LAYERS.items():
+        region = shapes(number, 0) + shapes(number, FILLER)
+        if slotted:
+            region -= shapes(number, SLIT)
+        density[name] = (region & window).area() / box.area()
+    return Block((box.width() * layout.dbu, box.height() * layout.dbu), density)
+
+
+def density_range(description):
+    """Lowest and highest density (None where the rule has no bound) of a deck's description."""
+    both = re.search(rf"\[%\]\s*=\s*({NUMBER})\s*\.\.\s*({NUMBER})\s*$", description)
+    if both:
+        return float(both[1]) / 100, float(both[2]) / 100
+    one = re.fullmatch(rf"(Min|Max)\..*\[%\]\s*=\s*({NUMBER})\s*", description)
+    if one:
+        bound = float(one[2]) / 100
+        return (bound, None) if one[1] == "Min" else (None, bound)
+    raise LogicError(f"'{description}' gives no density range")
+
+
+def layout_violations(lyrdb, block):
+    """Markers of a KLayout report database: those that count, and those of minimum density rules."""
     try:
         root = ElementTree.fromstring(lyrdb)
     except ElementTree.ParseError as error:
@@ -526,17 +609,31 @@ def layout_violations(lyrdb):
         name = category.findtext("name")
         if name is not None:
             descriptions[name.strip("'")] = category.findtext("description") or ""
-    rules, density = 0, 0
+    rules, minimum = 0, 0
     for item in root.find("items").iter("item"):
         name = (item.findtext("category") or "").strip("'")
         if name not in descriptions:
             raise LogicError(f"a marker of the DRC report has the unknown rule '{name}'")
-        # density and coverage rules span the whole chip and are met once the chip is filled
-        if re.search(r"density|coverage ratio", descriptions[name], re.I):
-            density += 1
-        else:
+        if name not in MINIMUM_DENSITY_RULES:
             rules += 1
-    return rules, density
+            continue
+        low, high = density_range(descriptions[name])
+        rule, layer = MINIMUM_DENSITY_RULES[name]
+        if low is None:
+            raise LogicError(f"{name} ({descriptions[name]}) has no minimum")
+        window = re.search(rf"for any ({NUMBER}) x ({NUMBER})", descriptions[name])
+        if window and (block.size_um[0] > float(window[1]) or block.size_um[1] > float(window[2])):
+            raise LogicError(f"the block is larger than the window of {name}, "
+                             "so its own density cannot tell which bound the marker breaks")
+        density = block.density[layer]
+        if density < low:
+            minimum += 1
+        elif high is not None and density > high:
+            rules += 1
+        else:
+            raise LogicError(f"the deck flags {name}, but the block's {layer} density of "
+                             f"{100 * density:.2f}% lies inside its range, so neither {rule} nor a maximum is broken")
+    return rules, minimum
 
 
 def flow_figures(work):
@@ -555,7 +652,8 @@ def flow_figures(work):
                + last_count(route_log, r"Found (\d+) pin violations\."))
     finish = text(reports(work) / "6_finish.rpt")
     electrical = sum(one_count(finish, label) for label in ELECTRICAL)
-    layout, density = layout_violations(text(reports(work) / "6_drc.lyrdb"))
+    block = block_density(results(work) / "6_final.gds")
+    layout, density = layout_violations(text(reports(work) / "6_drc.lyrdb"), block)
     slacks = corner_slacks(text(reports(work) / "7_corners.rpt"))
     worst = worst_slacks(slacks)
 

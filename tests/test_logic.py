@@ -133,15 +133,97 @@ def test_an_electrical_count_appears_once():
             logic.one_count(broken, "max slew")
 
 
+def block(**density):
+    layers = dict.fromkeys(logic.DENSITY_LAYERS, 0.0)
+    layers.update(density)
+    return logic.Block((130.0, 130.0), layers)
+
+
 def test_layout_markers_split_into_rules_and_density():
-    assert logic.layout_violations((CASES / "logic_drc.lyrdb").read_text()) == (2, 1)
     text = (CASES / "logic_drc.lyrdb").read_text()
+    assert logic.layout_violations(text, block(Metal2=0.05)) == (2, 1)
     for broken in (text[:200], text.replace("<items>", "<things>").replace("</items>", "</things>"),
                    text.replace("<category>'M1.b'</category>\n   <cell>trim_reg</cell>\n   <values>\n"
                                 "    <value>edge-pair: (20", "<category>'V9.z'</category>\n   <cell>trim_reg"
                                 "</cell>\n   <values>\n    <value>edge-pair: (20")):
         with pytest.raises(logic.LogicError):
-            logic.layout_violations(broken)
+            logic.layout_violations(broken, block(Metal2=0.05))
+
+
+def test_a_maximum_density_marker_counts_and_a_minimum_one_does_not():
+    text = (CASES / "logic_density.lyrdb").read_text()
+    assert logic.layout_violations(text, block(GatPoly=0.10)) == (1, 1)
+
+
+def test_a_joined_density_rule_is_split_by_the_measured_density():
+    text = (CASES / "logic_density_metal.lyrdb").read_text()
+    assert logic.layout_violations(text, block(Metal1=0.08)) == (0, 2)
+    assert logic.layout_violations(text, block(Metal1=0.80)) == (2, 0)
+    # inside 35 to 60 percent the deck should not have flagged M1.j/k, and inside 25 to 75 not M1Fil.h/k
+    for density in (0.45, 0.70):
+        with pytest.raises(logic.LogicError, match="inside"):
+            logic.layout_violations(text, block(Metal1=density))
+
+
+def test_a_block_wider_than_the_coverage_window_fails():
+    text = (CASES / "logic_density_metal.lyrdb").read_text()
+    layers = block(Metal1=0.08).density
+    with pytest.raises(logic.LogicError, match="window"):
+        logic.layout_violations(text, logic.Block((900.0, 130.0), layers))
+
+
+def test_density_ranges_are_read_from_the_deck_descriptions():
+    assert logic.density_range("Global Metal1 density [%] = 35.0 .. 60.0") == pytest.approx((0.35, 0.60))
+    assert logic.density_range("Min. global GatPoly density [%] = 15.00") == (pytest.approx(0.15), None)
+    assert logic.density_range("Max. global LBE density [%] = 20.00") == (None, pytest.approx(0.20))
+    for broken in ("Min. Metal1 space = 0.18", "Global Metal1 density [%] = 35.0 ..", ""):
+        with pytest.raises(logic.LogicError):
+            logic.density_range(broken)
+
+
+def test_every_minimum_rule_names_a_measured_layer():
+    for category, (rule, layer) in logic.MINIMUM_DENSITY_RULES.items():
+        assert layer in logic.DENSITY_LAYERS
+        assert category.startswith(rule)
+
+
+def write_block(path, shapes):
+    layout = klayout.db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("trim_reg")
+    for (number, datatype), boxes in shapes.items():
+        layer = layout.layer(number, datatype)
+        for left, bottom, right, top_edge in boxes:
+            top.shapes(layer).insert(klayout.db.DBox(left, bottom, right, top_edge))
+    layout.write(str(path))
+
+
+def test_block_density_takes_fill_and_cuts_metal_slits(tmp_path):
+    gds = tmp_path / "block.gds"
+    write_block(gds, {(189, 0): [(0, 0, 100, 100)],
+                      (8, 0): [(0, 0, 50, 40), (10, 10, 30, 30)],
+                      (8, 22): [(50, 0, 60, 40)],
+                      (8, 24): [(20, 20, 30, 30)],
+                      (1, 0): [(60, 60, 80, 80)],
+                      (1, 24): [(60, 60, 70, 70)]})
+    found = logic.block_density(gds)
+    assert found.size_um == pytest.approx((100, 100))
+    assert found.density["Metal1"] == pytest.approx(0.23)
+    assert found.density["Activ"] == pytest.approx(0.04)
+    assert found.density["Metal2"] == 0
+
+
+def test_a_missing_or_garbled_layout_fails(tmp_path):
+    with pytest.raises(logic.LogicError, match="exist"):
+        logic.block_density(tmp_path / "none.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("not a layout\n")
+    with pytest.raises(logic.LogicError):
+        logic.block_density(garbled)
+    empty = tmp_path / "empty.gds"
+    write_block(empty, {})
+    with pytest.raises(logic.LogicError):
+        logic.block_density(empty)
 
 
 def test_the_flow_must_not_write_into_the_source_tree():
