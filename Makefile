@@ -3,9 +3,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: gain test unit signoff layout supply noise_devices
 
-# trimmed gain law at tt
-gain:
-	signoff sim signoff/rocvga.toml gain --corner tt
+# trimmed gain law at tt, without the mismatch samples that CI runs
+gain: layout
+	signoff sim signoff/rocvga.toml gain --corner tt --samples 0 --out build/gain
 
 # benches outside CI
 CORNER ?= tt

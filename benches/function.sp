@@ -1,4 +1,4 @@
-rocvga whole circuit in transient: codes 7 and 8 loaded, then the trimmed code and a tone through eight gain steps
+rocvga whole circuit in transient: codes 7 and 8 loaded, then the trimmed code and a tone through eight gain steps and three fixed vc
 .include ../cells/rocvga.spice
 .include ../cells/vga_core.spice
 .include $SIGNOFF_DIR/trim_reg.spice
@@ -47,8 +47,9 @@ rtrim0 trim0_drive trim0 100
 .control
 let top = @vsup[dc]
 let code = @vcode[dc]
-let points = 1 + floor(top / 0.05)
-let sweep = vector(points) * 0.05
+let pitch = 0.1
+let points = 1 + floor(top / pitch)
+let sweep = vector(points) * pitch
 let law = vector(points)
 let ends = vector(2)
 let steps = vector(8)
@@ -81,12 +82,12 @@ let k = 1
 while k < points
   if law[k - 1] < -0.5
     if law[k] >= -0.5
-      let ends[0] = sweep[k - 1] + 0.05 * (-0.5 - law[k - 1]) / (law[k] - law[k - 1])
+      let ends[0] = sweep[k - 1] + pitch * (-0.5 - law[k - 1]) / (law[k] - law[k - 1])
     end
   end
   if law[k - 1] < 15.5
     if law[k] >= 15.5
-      let ends[1] = sweep[k - 1] + 0.05 * (15.5 - law[k - 1]) / (law[k] - law[k - 1])
+      let ends[1] = sweep[k - 1] + pitch * (15.5 - law[k - 1]) / (law[k] - law[k - 1])
     end
   end
   let k = k + 1
@@ -98,7 +99,8 @@ if ends[1] < 0
   echo "error: the gain never rises through 15.5 dB"
 end
 
-* back to rocvga: eight steps of 5 us from 1 us, 10 ns edges
+* back to rocvga: eight steps of 5 us from 1 us, then vc at 1.5, 2.25 and 3 V,
+* which lie below, inside and above the gain window at every corner, 10 ns edges
 setcirc 2
 let steps = ends[0] + vector(8) * (ends[1] - ends[0]) / 7
 let s0 = steps[0]
@@ -109,12 +111,12 @@ let s4 = steps[4]
 let s5 = steps[5]
 let s6 = steps[6]
 let s7 = steps[7]
-alter @vvc[pwl] = [ 0 $&s0 6u $&s0 6.01u $&s1 11u $&s1 11.01u $&s2 16u $&s2 16.01u $&s3 21u $&s3 21.01u $&s4 26u $&s4 26.01u $&s5 31u $&s5 31.01u $&s6 36u $&s6 36.01u $&s7 41u $&s7 ]
+alter @vvc[pwl] = [ 0 $&s0 6u $&s0 6.01u $&s1 11u $&s1 11.01u $&s2 16u $&s2 16.01u $&s3 21u $&s3 21.01u $&s4 26u $&s4 26.01u $&s5 31u $&s5 31.01u $&s6 36u $&s6 36.01u $&s7 41u $&s7 41.01u 1.5 46u 1.5 46.01u 2.25 51u 2.25 51.01u 3 56u 3 ]
 alter vvc dc = s0
 
 option maxstep = 5n
 save outp outn inp inn xdut.code3 xdut.code2 xdut.code1 xdut.code0
-tran 2n 41u
+tran 2n 56u
 
 * code at vdd levels after reset, and after the loads of 7, 8 and the trimmed code
 let expected = 0 * vector(16)
@@ -146,5 +148,13 @@ let from = 5e-6 * vector(8) + 4e-6
 let to = 5e-6 * vector(8) + 6e-6
 setscale steps
 wrdata steps.dat from to
+let fixed = vector(3)
+let fixed[0] = 1.5
+let fixed[1] = 2.25
+let fixed[2] = 3
+let from = 5e-6 * vector(3) + 44e-6
+let to = 5e-6 * vector(3) + 46e-6
+setscale fixed
+wrdata fixed.dat from to
 .endc
 .end

@@ -36,22 +36,30 @@ def largest_fall(values):
     return float(max(0.0, np.max(np.maximum.accumulate(values) - values)))
 
 
-def steps(folder):
+def step_gains(record, windows, name):
     """Gain of each vc step from sine fits of the output and input tones over its window."""
-    record = table(Path(folder, "tone.dat"), 3)
-    windows = table(Path(folder, "steps.dat"), 3)
-    vc, gain = windows[:, 0], []
+    gain = []
     for start, end in windows[:, 1:]:
         inside = (record[:, 0] >= start) & (record[:, 0] <= end)
         if not start < end or np.count_nonzero(inside) == 0:
-            raise SimulationError(f"the step window {start:g} to {end:g} s holds no sample of tone.dat")
+            raise SimulationError(f"the step window {start:g} to {end:g} s of {name} holds no sample of tone.dat")
         time = record[inside, 0]
         gain.append(20 * np.log10(tone.amplitude(time, record[inside, 1], TONE_HZ)
                                   / tone.amplitude(time, record[inside, 2], TONE_HZ)))
-    gain = np.array(gain)
+    return np.array(gain)
+
+
+def steps(folder):
+    """The law of the steps placed across the gain window, and the gain at the fixed vc steps."""
+    record = table(Path(folder, "tone.dat"), 3)
+    placed = table(Path(folder, "steps.dat"), 3)
+    fixed = table(Path(folder, "fixed.dat"), 3)
+    vc, gain = placed[:, 0], step_gains(record, placed, "steps.dat")
     found = window.widest(vc, gain, LAW_DB)
+    levels = step_gains(record, fixed, "fixed.dat")
     return [("law_error_db", window.minimax_error(vc, gain)), ("span_db", found.span),
-            ("low_db", found.low), ("high_db", found.high)]
+            ("low_db", found.low), ("high_db", found.high),
+            ("fixed_low_db", levels.min()), ("fixed_high_db", levels.max())]
 
 
 LOOPS = ("diff", "cm", "converter", "offset")

@@ -41,15 +41,18 @@ def test_largest_fall(values, fall):
     assert post.largest_fall(values) == pytest.approx(fall)
 
 
-def tone_record(folder, gains_db, drift):
-    """Eight 5 us steps of a 1 MHz tone, the output drifting through each step's window."""
-    time = np.arange(0, 40e-6, 2e-9)
-    step = np.minimum((time // 5e-6).astype(int), 7)
+def tone_record(folder, gains_db, drift, fixed_db=(-3.0, 7.0, 18.0)):
+    """Eight 5 us steps of a 1 MHz tone, then three at fixed vc, the output drifting through each
+    step's window."""
+    levels = np.concatenate([gains_db, fixed_db])
+    time = np.arange(0, 5e-6 * len(levels), 2e-9)
+    step = np.minimum((time // 5e-6).astype(int), len(levels) - 1)
     input = 0.015 * np.sin(2 * np.pi * 1e6 * time)
-    output = 10 ** (np.asarray(gains_db)[step] / 20) * input + 0.05 + drift * (time - 5e-6 * step)
+    output = 10 ** (levels[step] / 20) * input + 0.05 + drift * (time - 5e-6 * step)
     write(folder, "tone.dat", [time, output, input])
-    starts = 5e-6 * np.arange(8) + 3e-6
-    write(folder, "steps.dat", [np.linspace(1.6, 2.8, 8), starts, starts + 1.9e-6])
+    starts = 5e-6 * np.arange(len(levels)) + 3e-6
+    write(folder, "steps.dat", [np.linspace(1.6, 2.8, 8), starts[:8], starts[:8] + 1.9e-6])
+    write(folder, "fixed.dat", [[1.5, 2.25, 3.0], starts[8:], starts[8:] + 1.9e-6])
 
 
 @pytest.mark.parametrize("drift", [2e4, -2e4])
@@ -60,6 +63,26 @@ def test_steps_law_error(tmp_path, drift):
     assert figures["law_error_db"] == pytest.approx(0.2, abs=0.01)
     assert figures["span_db"] == pytest.approx(gain.max() - gain.min(), abs=0.01)
     assert figures["low_db"] == pytest.approx(-0.8, abs=0.01)
+    assert figures["fixed_low_db"] == pytest.approx(-3, abs=0.01)
+    assert figures["fixed_high_db"] == pytest.approx(18, abs=0.01)
+
+
+@pytest.mark.parametrize("fixed", [(-3.0, 18.0, 7.0), (18.0, 7.0, -3.0)])
+def test_fixed_steps_give_their_lowest_and_highest_in_any_order(tmp_path, fixed):
+    tone_record(tmp_path, np.linspace(-1, 16, 8), 0, fixed)
+    figures = dict(post.steps(tmp_path))
+    assert figures["fixed_low_db"] == pytest.approx(-3, abs=0.01)
+    assert figures["fixed_high_db"] == pytest.approx(18, abs=0.01)
+
+
+def test_steps_need_the_fixed_windows(tmp_path):
+    tone_record(tmp_path, np.linspace(-1, 16, 8), 0)
+    Path(tmp_path, "fixed.dat").unlink()
+    with pytest.raises(SimulationError):
+        post.steps(tmp_path)
+    Path(tmp_path, "fixed.dat").write_text("1.5 3e-6\n")
+    with pytest.raises(SimulationError):
+        post.steps(tmp_path)
 
 
 def test_steps_need_windows_inside_the_record(tmp_path):
