@@ -28,7 +28,9 @@ beside the locked ones.
      - gain bench rows gain_low and gain_high at every corner. ``make codes`` records
        the gain at all 16 codes at every corner (Recorded runs). The lowest gain moves by
        1.4 to 1.9 dB over the codes. At slow_hot codes 13 to 15 keep the highest gain
-       below 15 dB, which is listed in signoff/pending.
+       below 15 dB. The search never returned them over 200 seeds at each process (Yield),
+       so the datasheet marks them as not for use at 3.0 V and 85 C, and they are not
+       pending (Design notes, Top codes at low supply).
    * - 2
      - Weak-inversion compression in the gain cell lifts the bottom of the gain range by
        up to 2 dB when the diode loads run at an inversion coefficient of 0.5.

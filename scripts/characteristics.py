@@ -11,6 +11,7 @@ SCHEMATIC = "schematic"
 MODEL = "model"
 RTL = "RTL in Icarus"
 FLOW = "stock flow"
+GATES = "routed netlist in Icarus"
 
 # row of the run, parameter, condition, source
 ROWS = [
@@ -28,12 +29,15 @@ ROWS = [
     ("thd", "THD", "200 mVpp output, middle gain, 1 MHz, tt", TRANSISTORS),
     ("thd_headroom", "THD", "200 mVpp input, minimum gain, code 3, tt", TRANSISTORS),
     ("power", "supply power", "worst gain, tt", TRANSISTORS),
+    ("power_top", "supply power", "code 15, worst gain, 3.6 V, -40 and 85 C, each process", TRANSISTORS),
     ("noise", "input-referred noise", "10 MHz, maximum gain, tt", TRANSISTORS),
     ("offset", "output offset", "worst over vc, every corner", TRANSISTORS),
     ("offset_mismatch", "output offset, mismatch", "worst over vc, 30 seeds at tt", TRANSISTORS),
     ("startup", "start-up time", "supply ramp to 1 percent", TRANSISTORS),
     ("function", "gain span in transient", "whole circuit, every corner", TRANSISTORS),
     ("function_typical", "gain-law error in transient", "whole circuit, tt", TRANSISTORS),
+    ("function_low", "lowest gain in transient", "whole circuit, vc of 1.5, 2.25 and 3 V, tt", TRANSISTORS),
+    ("function_high", "highest gain in transient", "whole circuit, vc of 1.5, 2.25 and 3 V, tt", TRANSISTORS),
     ("model", "model against transistors", "gain law, every corner", MODEL),
     ("gain_low_mismatch", "lowest gain, mismatch", "10 seeds at tt", TRANSISTORS),
     ("gain_high_mismatch", "highest gain, mismatch", "10 seeds at tt", TRANSISTORS),
@@ -52,6 +56,8 @@ ROWS = [
     ("powerup_code", "code bits off code 8 before the first load", "rocvga, vddd after vdd", TRANSISTORS),
     ("logic_bench", "trim logic bench failures", "self-checking bench", RTL),
     ("logic_reset", "outputs unknown after reset", "reset test", RTL),
+    ("logic_gate_bench", "trim logic bench failures", "routed netlist", GATES),
+    ("logic_gate_reset", "outputs unknown after reset", "routed netlist", GATES),
     ("flow_violations", "routing and rule violations", "placed and routed at 50 MHz", FLOW),
     ("flow_setup", "worst setup slack", "slow and fast corners, 5 percent derate", FLOW),
     ("flow_hold", "worst hold slack", "slow and fast corners, 5 percent derate", FLOW),
