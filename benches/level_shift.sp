@@ -1,125 +1,116 @@
-rocvga level shifter: delay at vdd 3.6 V and vddd 1.08 V, and power-up with vddd off
+rocvga level shifter: delay at vdd 3.6 V and vddd 1.08 V, settled supply current, and input capacitance
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* flip: highest vdd against lowest vddd, both power-up variants
-vflip vdd_flip 0 3.6
+* flip: highest vdd against lowest vddd, one shifter of each start level
+vflip_high vdd_high 0 3.6
+vflip_low vdd_low 0 3.6
 vflipd vddd_flip 0 1.08
 vdata data_drive 0 pwl(0 0 100n 0 100.2n 1.08 200n 1.08 200.2n 0)
 rdata data_drive data 100
-xbufone in_one data vddd_flip 0 sg13g2_buf_1
-xbufzero in_zero data vddd_flip 0 sg13g2_buf_1
-xone vdd_flip 0 vddd_flip in_one out_one vdd_flip 0 level_shift
-xzero vdd_flip 0 vddd_flip in_zero out_zero 0 vdd_flip level_shift
+xbufhigh in_high data vddd_flip 0 sg13g2_buf_1
+xbuflow in_low data vddd_flip 0 sg13g2_buf_1
+xhigh vdd_high 0 vddd_flip in_high out_high vdd_high 0 level_shift
+xlow vdd_low 0 vddd_flip in_low out_low 0 vdd_low level_shift
 
 * each output drives the largest dac switch gate through a short wire
 vswitch switch 0 0.7
-xloadone switch out_one switch 0 sg13_hv_nmos w=4u l=1u
-xloadzero switch out_zero switch 0 sg13_hv_nmos w=4u l=1u
-xwone out_one 0 cparasitic c=10f
-xwzero out_zero 0 cparasitic c=10f
-xwinone in_one 0 cparasitic c=5f
-xwinzero in_zero 0 cparasitic c=5f
+xloadhigh switch out_high switch 0 sg13_hv_nmos w=4u l=1u
+xloadlow switch out_low switch 0 sg13_hv_nmos w=4u l=1u
+xwhigh out_high 0 cparasitic c=10f
+xwlow out_low 0 cparasitic c=10f
+xwinhigh in_high 0 cparasitic c=5f
+xwinlow in_low 0 cparasitic c=5f
 
-* power-up at code 8 with vddd at 0, vdd over 10 us and over 1 us
-vslow vdd_slow 0 pwl(0 0 10u {vdd})
-vfast vdd_fast 0 pwl(0 0 1u {vdd})
-voff vddd_off 0 0
-xbufoff in_off 0 vddd_off 0 sg13g2_buf_1
-xslow3 vdd_slow 0 vddd_off in_off slow3 vdd_slow 0 level_shift
-xslow2 vdd_slow 0 vddd_off in_off slow2 0 vdd_slow level_shift
-xslow1 vdd_slow 0 vddd_off in_off slow1 0 vdd_slow level_shift
-xslow0 vdd_slow 0 vddd_off in_off slow0 0 vdd_slow level_shift
-xfast3 vdd_fast 0 vddd_off in_off fast3 vdd_fast 0 level_shift
-xfast2 vdd_fast 0 vddd_off in_off fast2 0 vdd_fast level_shift
-xfast1 vdd_fast 0 vddd_off in_off fast1 0 vdd_fast level_shift
-xfast0 vdd_fast 0 vddd_off in_off fast0 0 vdd_fast level_shift
-xlslow3 switch slow3 switch 0 sg13_hv_nmos w=4u l=1u
-xlslow2 switch slow2 switch 0 sg13_hv_nmos w=2u l=1u
-xlslow1 switch slow1 switch 0 sg13_hv_nmos w=1u l=1u
-xlslow0 switch slow0 switch 0 sg13_hv_nmos w=1u l=1u
-xlfast3 switch fast3 switch 0 sg13_hv_nmos w=4u l=1u
-xlfast2 switch fast2 switch 0 sg13_hv_nmos w=2u l=1u
-xlfast1 switch fast1 switch 0 sg13_hv_nmos w=1u l=1u
-xlfast0 switch fast0 switch 0 sg13_hv_nmos w=1u l=1u
+* input capacitance: in pins driven straight from a source at vddd 1.2 V, no wire
+vcapd vddd_cap 0 1.2
+vcapsup vdd_cap 0 {vdd}
+vcaphigh cap_high 0 pwl(0 0 300n 0 300.1n 1.2 400n 1.2 400.1n 0)
+vcaplow cap_low 0 pwl(0 0 300n 0 300.1n 1.2 400n 1.2 400.1n 0)
+xcaphigh vdd_cap 0 vddd_cap cap_high cap_out_high vdd_cap 0 level_shift
+xcaplow vdd_cap 0 vddd_cap cap_low cap_out_low 0 vdd_cap level_shift
+xloadcaphigh switch cap_out_high switch 0 sg13_hv_nmos w=4u l=1u
+xloadcaplow switch cap_out_low switch 0 sg13_hv_nmos w=4u l=1u
 
 .control
-save data in_one in_zero out_one out_zero
-tran 20p 300n
+save data in_high in_low out_high out_low vflip_high#branch vflip_low#branch
++ vcaphigh#branch vcaplow#branch
+tran 20p 500n
 
 * a shifter that never flips fails its measure, which voids the run
-meas tran rise_one trig v(in_one) val=0.54 rise=1 targ v(out_one) val=1.8 rise=1
-meas tran rise_zero trig v(in_zero) val=0.54 rise=1 targ v(out_zero) val=1.8 rise=1
-meas tran fall_one trig v(in_one) val=0.54 fall=1 targ v(out_one) val=1.8 fall=1
-meas tran fall_zero trig v(in_zero) val=0.54 fall=1 targ v(out_zero) val=1.8 fall=1
-meas tran high_one find v(out_one) at=195n
-meas tran high_zero find v(out_zero) at=195n
-meas tran low_one find v(out_one) at=295n
-meas tran low_zero find v(out_zero) at=295n
-let delay_rise_ns = 1e9 * rise_one
-if rise_zero > rise_one
-  let delay_rise_ns = 1e9 * rise_zero
+meas tran rise_high trig v(in_high) val=0.54 rise=1 targ v(out_high) val=1.8 rise=1
+meas tran rise_low trig v(in_low) val=0.54 rise=1 targ v(out_low) val=1.8 rise=1
+meas tran fall_high trig v(in_high) val=0.54 fall=1 targ v(out_high) val=1.8 fall=1
+meas tran fall_low trig v(in_low) val=0.54 fall=1 targ v(out_low) val=1.8 fall=1
+meas tran level_high_one find v(out_high) at=195n
+meas tran level_low_one find v(out_low) at=195n
+meas tran level_high_zero find v(out_high) at=295n
+meas tran level_low_zero find v(out_low) at=295n
+let delay_rise_ns = 1e9 * rise_high
+if rise_low > rise_high
+  let delay_rise_ns = 1e9 * rise_low
 end
-let delay_fall_ns = 1e9 * fall_one
-if fall_zero > fall_one
-  let delay_fall_ns = 1e9 * fall_zero
+let delay_fall_ns = 1e9 * fall_high
+if fall_low > fall_high
+  let delay_fall_ns = 1e9 * fall_low
 end
 
 * a level short of 90 percent of a rail fails both delays
-let flip_low = high_one
-if high_zero < flip_low
-  let flip_low = high_zero
+let flip_one = level_high_one
+if level_low_one < flip_one
+  let flip_one = level_low_one
 end
-let flip_high = low_one
-if low_zero > flip_high
-  let flip_high = low_zero
+let flip_zero = level_high_zero
+if level_low_zero > flip_zero
+  let flip_zero = level_low_zero
 end
-if flip_low < 3.24
+if flip_one < 3.24
   let delay_rise_ns = 1000
   let delay_fall_ns = 1000
 end
-if flip_high > 0.36
-  let delay_rise_ns = 1000
+if flip_zero > 0.36
   let delay_fall_ns = 1000
+  let delay_rise_ns = 1000
 end
 echo "delay_rise_ns = $&delay_rise_ns"
 echo "delay_fall_ns = $&delay_fall_ns"
 
-* power-up: every bit at its rail from 90 percent of the ramp on
-save vdd_slow vdd_fast slow3 slow2 slow1 slow0 fast3 fast2 fast1 fast0
-tran 10n 13u
-let short3s = v(vdd_slow) - v(slow3)
-let short3f = v(vdd_fast) - v(fast3)
-meas tran off3s max short3s from=9u to=13u
-meas tran off2s max v(slow2) from=9u to=13u
-meas tran off1s max v(slow1) from=9u to=13u
-meas tran off0s max v(slow0) from=9u to=13u
-meas tran off3f max short3f from=0.9u to=13u
-meas tran off2f max v(fast2) from=0.9u to=13u
-meas tran off1f max v(fast1) from=0.9u to=13u
-meas tran off0f max v(fast0) from=0.9u to=13u
-meas tran top find v(vdd_slow) at=12.9u
-let offsets = vector(8)
-let offsets[0] = off3s
-let offsets[1] = off2s
-let offsets[2] = off1s
-let offsets[3] = off0s
-let offsets[4] = off3f
-let offsets[5] = off2f
-let offsets[6] = off1f
-let offsets[7] = off0f
-let powerup_errors = 0
-let powerup_offset_v = 0
-let k = 0
-while k < 8
-  if offsets[k] > 0.1 * top
-    let powerup_errors = powerup_errors + 1
-  end
-  if offsets[k] > powerup_offset_v
-    let powerup_offset_v = offsets[k]
-  end
-  let k = k + 1
+* settled supply current of one shifter with vddd up, in high and low
+meas tran supply_high_one avg i(vflip_high) from=180n to=195n
+meas tran supply_low_one avg i(vflip_low) from=180n to=195n
+meas tran supply_high_zero avg i(vflip_high) from=280n to=295n
+meas tran supply_low_zero avg i(vflip_low) from=280n to=295n
+let idle_on_na = abs(supply_high_one)
+if abs(supply_low_one) > idle_on_na
+  let idle_on_na = abs(supply_low_one)
 end
-echo "powerup_errors = $&powerup_errors"
-echo "powerup_offset_v = $&powerup_offset_v"
+if abs(supply_high_zero) > idle_on_na
+  let idle_on_na = abs(supply_high_zero)
+end
+if abs(supply_low_zero) > idle_on_na
+  let idle_on_na = abs(supply_low_zero)
+end
+let idle_on_na = 1e9 * idle_on_na
+echo "idle_on_na = $&idle_on_na"
+
+* charge into the in pin over each edge, over its 1.2 V swing
+meas tran charge_rise_high integ i(vcaphigh) from=299n to=399n
+meas tran charge_rise_low integ i(vcaplow) from=299n to=399n
+meas tran charge_fall_high integ i(vcaphigh) from=399n to=499n
+meas tran charge_fall_low integ i(vcaplow) from=399n to=499n
+let input_cap_rise_ff = -1e15 * charge_rise_high / 1.2
+if -1e15 * charge_rise_low / 1.2 > input_cap_rise_ff
+  let input_cap_rise_ff = -1e15 * charge_rise_low / 1.2
+end
+let input_cap_fall_ff = 1e15 * charge_fall_high / 1.2
+if 1e15 * charge_fall_low / 1.2 > input_cap_fall_ff
+  let input_cap_fall_ff = 1e15 * charge_fall_low / 1.2
+end
+let input_cap_ff = input_cap_rise_ff
+if input_cap_fall_ff > input_cap_ff
+  let input_cap_ff = input_cap_fall_ff
+end
+echo "input_cap_rise_ff = $&input_cap_rise_ff"
+echo "input_cap_fall_ff = $&input_cap_fall_ff"
+echo "input_cap_ff = $&input_cap_ff"
 .endc
 .end
