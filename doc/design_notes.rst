@@ -449,6 +449,66 @@ Falling delay of 8.5 ns at ss, -40 C
    capacitor the state falls by chance, and it flips near 0.2 fF of imbalance. Latch PMOS
    of 0.7/1 um or 1/2 um stop the shifter flipping at ss, -40 C, so 0.5/2 um is kept.
 
+Power-up state lost on slow vdd ramps
+   With vddd at 0 both pull-downs are off. At ff, 85 C the latch decides while vdd passes
+   about 0.2 V, where every device conducts only leakage and a latch PMOS carries about
+   30 pA. The 7 fF cmim couple C dV/dt, which is 2.5 pA on a 10 ms ramp to 3.6 V, so the
+   latch's mismatch set the state. The power-up bench (``benches/level_shift_powerup.sp``,
+   ramps of 1 us, 10 us, 1 ms and 10 ms, two shifters of each start level on each) was run
+   on that cell with ``signoff sim signoff/rocvga.toml level_shift_powerup --corner
+   fast_cold --samples 30 --at temp=85``. It missed level_shift_powerup_hot with 2 of 480
+   shifters at the wrong level (seeds 10 and 18, both on the 10 ms ramp).
+
+   Each latch node now has a leaker, an hv PMOS of 6/0.5 um held off by its gate at vdd,
+   between the node and the start pin of the level that the node takes. It leaks 40 to
+   50 pA at ff, 85 C into the node that must rise. The other leaker has the node that must
+   fall as its source, so it stays further off and leaks slightly toward vss, and no
+   selection switch is needed. The cmim stay for ramps of 10 us and faster, which the
+   leakage cannot follow. A transient of the cell alone, with a gate offset swept on each
+   latch device in turn, put the old cell at about 2.5 sigma of combined threshold
+   mismatch on a 10 ms ramp at ff, 85 C, and the new one at 10.3 sigma or more at the five
+   corners and at ff, 85 C, on every ramp. The signoff run above now holds every shifter
+   on all 30 seeds, and so does the same run with ``--at vdd=3.0`` added.
+
+   The leakers add about 0.13 nA a shifter at ff, 85 C with vddd off (idle_off_na is
+   0.175 nA against 0.044 nA before). With vddd up idle_on_na is 0.28 nA there. The rows
+   level_shift_idle and level_shift_idle_off hold both below 1 nA at every corner. The
+   falling delay at slow_hot grew from 3.47 to 3.82 ns.
+
+Wider keeper for the power-up state
+   A 12 um keeper in series with a switch from the start pin, on the node that must fall,
+   reached about 6 sigma at ff, 85 C. Its gate and drain loaded the latch nodes and raised
+   the rising delay to 20.9 ns at slow_cold, so it was dropped for the leakers.
+
+Inputs shared in the power-up bench
+   With one buffer driving the inputs of all 16 shifters, the leakage from each high
+   node through xnb charged the common input until xna turned on in the shifters that
+   start at 0, and four flipped together at 70 us on one seed at ff, 85 C. Each shifter
+   now has its own buffer, as each has its own flop in rocvga.
+
+Latch stepped over its decision
+   With a 20 us step on the 10 ms ramp a latch near its decision at ss, -40 C jumped to
+   the wrong state in one step, where a 2 us or 0.2 us step kept it. The power-up bench
+   holds its step to 2 us, which takes about 20 s a run.
+
+Input load of a shifter
+   The trim logic's output sees more than the gate of xna. On a falling edge the high
+   latch node discharges through xnb into the driver, and the latch PMOS conducts until
+   the other node rises. input_cap_ff in ``benches/level_shift.sp`` is the charge into
+   the in pin over an edge divided by its 1.2 V swing, vddd at 1.2 V, no wire, the larger
+   of both edges and start levels. ``signoff sim signoff/rocvga.toml level_shift
+   --corner tt,slow_cold,slow_hot,fast_cold,slow_hot_high`` gives:
+
+   ============= ============ ============
+   corner        rising (fF)  falling (fF)
+   ============= ============ ============
+   tt            49.2         115.8
+   slow_cold     45.0         104.4
+   slow_hot      45.3         107.5
+   fast_cold     54.5         124.5
+   slow_hot_high 50.0         126.2
+   ============= ============ ============
+
 Function bench placement on rocvga
    The small-signal pass that places the vc steps cannot run on rocvga, because a DC
    operating point cannot hold the register's state. It runs on vga_core at the trimmed
