@@ -48,7 +48,7 @@ Each block is one hand-written ngspice subcircuit in `cells/`.
 | feedback | 13.4 kohm rppd in parallel with 210 fF cmim, each output to the opposite summing node | |
 | offset_loop | integrator (560 kohm, 2 pF) of outp - outn against vcm, clamped, a 640 kHz low-pass, and a degenerated injector (20 uA tail, about 27 uS) into sump and sumn with its common-mode current returned | 40 uA |
 | vga_core | all of the above, wiring only | |
-| level_shift | vddd to vdd shifter for one code bit, cross-coupled hv PMOS with NMOS keepers, powering up to the level of its start pin through a 7 fF cmim | none static |
+| level_shift | vddd to vdd shifter for one code bit, cross-coupled hv PMOS with NMOS keepers, powering up to the level of its start pin by an off hv PMOS leaker from each latch node to its start level, with a 7 fF cmim for fast ramps | below 0.3 nA |
 | trim_reg | `rtl/trim_reg.sv`: code register, reset to 8, load through two synchroniser flops and an edge flop | 3.5 uA average while clocked |
 | rocvga | vga_core, trim_reg and four level shifters, wiring only | |
 
@@ -206,8 +206,10 @@ netlist (17 cells, 350 transistors) on the kit's standard-cell SPICE models, not
 d_cosim. Each of those benches runs the flow's synthesis into its own run folder first
 (`python3 -m rocvga.logic netlist`, about 5 s). The logic's own benches are Icarus runs
 (`benches/trim_reg_tb.sv`, `benches/trim_reg_reset_tb.sv`), and the flow runs a copy of
-the stock OpenROAD flow with the settings in `flow/`, outside the source tree. The kit's
-standard-cell Verilog does not compile in Icarus, so no gate-level Icarus run exists.
+the stock OpenROAD flow with the settings in `flow/`, outside the source tree. The flow
+bench also runs both testbenches in Icarus on the routed netlist, with the kit's
+standard-cell Verilog stripped of its specify blocks and its delayed nets tied to their
+inputs by a shim that the bench writes into its run folder.
 
 The behavioural model (`rocvga/model.py`) is its own command bench. At each corner it
 trims the part, fits the converter, the gain cell and the output stage from block runs
@@ -223,6 +225,7 @@ The planted faults are `[[fault]]` entries of the two configurations, each a pat
 | `offset_injector_crossed` | the offset loop's injector drains crossed | offset row |
 | `feedback_resistor_long` | both feedback resistors drawn at twice their length, so the model's Z_T and every gain rise by 6 dB and the feedback pole halves | bandwidth row |
 | `trim_reg_level_load` | the load synchroniser's edge flop dropped, so a held load is taken on every clock | logic_bench row |
+| `trim_reg_load_sync_no_reset` | the load synchroniser left out of the reset, which the RTL reset test passes | logic_gate_reset row, on the routed netlist |
 
 The design review and its coverage are in `doc/design_review.rst`. Design failures met on
 the way are in `doc/design_notes.rst`. The recorded runs outside CI are in
