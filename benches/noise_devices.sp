@@ -29,7 +29,7 @@ let output_nv = onoise_spectrum * 1e9
 echo "input_nv = $&input_nv"
 echo "output_nv = $&output_nv"
 
-* squared output density of each device, v^2/hz
+* output density of each device, v/rthz, which add up in power
 print all > devices.txt
 .endc
 .end
