@@ -33,8 +33,8 @@ ilocalp 0 xdut.xgc.fvfp_break dc 0 ac 0
 ilocaln 0 xdut.xgc.fvfn_break dc 0 ac 0
 
 * converter: the follower that holds y drives the shunt device at shunt_break.
-* the clamp closes through m1's gate twice, by its pull-down and by its miller
-* capacitor, so it is broken at m1's gate, where both paths meet
+* the clamp closes through the gate twice, by m1 and by the follower that drives its
+* miller capacitor, so both gates hang on gate_break
 vfollow xdut.xconv.xevic_shunt_break xdut.xconv.xevic_shunt dc 0 ac 0
 ifollow 0 xdut.xconv.xevic_shunt_break dc 0 ac 0
 vclamp xdut.xconv.xevic_gate_break xdut.xconv.xevic_gate dc 0 ac 0

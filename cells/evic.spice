@@ -26,8 +26,9 @@ xnsink y sinkref vss vss sg13_hv_nmos w=40u l=4u ng=8 $ 1:8, vdsat 0.2 at 35 uA
 * flipped follower holding y
 xpfollow shunt pdac vdd vdd sg13_hv_pmos w=4u l=2u ng=2 $ i0/2
 xnfollow shunt bias y vss sg13_hv_nmos w=8u l=2u $ matches xnrefhigh
-xnshunt y shunt vss vss sg13_hv_nmos w=1u l=8u $ long, gate 0.5 V above y keeps xnfollow saturated
-xcshunt shunt vss cap_cmim w=25.5u l=25.5u $ 1 pF, dominant pole, 63 degrees at fast_cold
+xnshunt y shunt vss vss sg13_hv_nmos w=1.6u l=4u $ saturated up to 11 uA (0.1 id1 + i0/2) with vds = vy, and 0.5 V above y at i0/2 for xnfollow
+xcshunt shunt lead cap_cmim w=25.5u l=25.5u $ 1 pF, dominant pole
+xrlead lead vss vss rppd w=0.5u l=9.15u b=9 $ 50 kohm, zero below the pole at y; 10 legs
 
 * level reference
 xpref bias pdac vdd vdd sg13_hv_pmos w=4u l=2u ng=2 $ i0/2
@@ -38,7 +39,12 @@ xnreflow level level vss vss sg13_hv_nmos w=20u l=8u ng=10 $ five xm2, y near vt
 xpclamp sense drain vdd vdd sg13_hv_pmos w=3.75u l=2u $ id1/8
 xnclampref sense ndac vss vss sg13_hv_nmos w=5.5u l=4u $ 1.375 i0, id1 held below 11 i0
 xnclamp gate sense vss vss sg13_hv_nmos w=2u l=1u $ pulls the gate down through xrgate
-xcclamp sense zero cap_cmim w=25.5u l=25.5u $ 1 pF miller, 69 degrees at tt code 15
-xrzero zero gate vss rppd w=0.5u l=8.92u b=39 $ 200 kohm nulling, damps the clamp step; 40 legs, leff 385 um
+
+* the miller capacitor hangs on a follower of the gate, not on the gate itself. Tied to
+* the gate it fed sense forward past xnclamp, which set a right-half-plane zero while
+* xnclamp was barely on at the onset of the clamp
+xnbuf vdd gate buf vss sg13_hv_nmos w=2u l=1u
+xnbufsink buf ndac vss vss sg13_hv_nmos w=2u l=4u $ i0/2
+xcclamp sense buf cap_cmim w=25.5u l=25.5u $ 1 pF
 
 .ends evic

@@ -303,13 +303,15 @@ def floorplan():
     # nmos block, bottom up
     rows.append(Row("resistors", "n", [
         Resistor("xrgate", 9.29, 47, ["vc", "gate"]),
-        Resistor("xrzero", 8.92, 39, ["zero", "gate"]),
+        Resistor("xrlead", 9.15, 9, ["lead", "vss"]),
     ]))
     rows.append(Row("composite", "n", [
         Mos("xm1", "n", 4.0, 16.0, 2, "drain", "gate", "y"),
-        Mos("xnshunt", "n", 1.0, 8.0, 1, "y", "shunt", "vss"),
+        Mos("xnshunt", "n", 1.6, 4.0, 1, "y", "shunt", "vss"),
         Mos("xnclampref", "n", 5.5, 4.0, 1, "sense", "ndac", "vss"),
         Mos("xnclamp", "n", 2.0, 1.0, 1, "gate", "sense", "vss"),
+        Mos("xnbuf", "n", 2.0, 1.0, 1, "vdd", "gate", "buf"),
+        Mos("xnbufsink", "n", 2.0, 4.0, 1, "buf", "ndac", "vss"),
     ]))
     rows.append(Row("sink", "n", [
         dummy("n", 5.0, 4.0),
@@ -427,10 +429,13 @@ def build(path):
     for index, row in enumerate(rows):
         for net in row.nets():
             net_rows.setdefault(net, []).append(index)
-    plates = ["vss", "shunt", "zero", "sense"]
+    # vdd reaches the nmos block only at the clamp buffer's drain, and its trunk meets the
+    # first pmos rail
+    plates = ["vss", "lead", "shunt", "buf", "sense"]
+    fixed = plates + ["vdd"] * ("vdd" in net_rows)
     shared = [(min(net_rows[net]), max(net_rows[net]), net) for net in sorted(net_rows)
-              if (len(net_rows[net]) > 1 or net in PORTS) and net not in plates]
-    columns = {net: index for index, net in enumerate(plates)}
+              if (len(net_rows[net]) > 1 or net in PORTS) and net not in fixed]
+    columns = {net: index for index, net in enumerate(fixed)}
     last = []
     for low, high, net in sorted(shared):
         free = [index for index, end in enumerate(last) if end < low]
@@ -439,7 +444,7 @@ def build(path):
             last[column] = high
         else:
             last.append(high)
-        columns[net] = len(plates) + column
+        columns[net] = len(fixed) + column
     width = max(row.width for row in rows)
     right = width + 2.0
     trunk_x = {net: right + column * TRUNK_PITCH for net, column in columns.items()}
@@ -482,6 +487,10 @@ def build(path):
             rail(drawing, row, base, trunk_x["vss"] + 0.6)
             drawing.stack(trunk_x["vss"], base + RAIL / 2, 1, 3)
             joins["vss"].append(base + RAIL / 2)
+        elif "vdd" in trunk_x and row.kind == "p" and spans["p"][0] == base:
+            rail(drawing, row, base, trunk_x["vdd"] + 0.6)
+            drawing.stack(trunk_x["vdd"], base + RAIL / 2, 1, 3)
+            joins["vdd"].append(base + RAIL / 2)
         else:
             rail(drawing, row, base, width + RING + 0.5)
         for part, x in row.slots:
@@ -521,7 +530,7 @@ def build(path):
     # capacitors over the trunks; each top plate leaves on TopMetal1 above its own trunk
     edge = max(trunk_x.values()) - CAP
     shunt = spans["r"][0] + 4.0
-    for y, bottom, top, down in ((shunt, "vss", "shunt", True), (shunt + CAP + 4.0, "zero", "sense", False)):
+    for y, bottom, top, down in ((shunt, "lead", "shunt", True), (shunt + CAP + 4.0, "buf", "sense", False)):
         drawing.pcell("cmim", {"w": f"{CAP:.2f}u", "l": f"{CAP:.2f}u"}, edge, y)
         plate = y + CAP / 2
         drawing.stack(trunk_x[bottom], plate, 3, 5)
@@ -541,7 +550,7 @@ def build(path):
             raise RuntimeError(f"trunk {net} joins nothing")
         x = trunk_x[net]
         drawing.box("m3", x - TRUNK_WIDTH / 2, min(ys) - PAD / 2, x + TRUNK_WIDTH / 2, max(ys) + PAD / 2)
-        if net in PORTS and net != "vss":
+        if net in PORTS and net not in ("vss", "vdd"):
             drawing.label(net, x - TRUNK_WIDTH / 2, max(ys) - PAD / 2, x + TRUNK_WIDTH / 2, max(ys) + PAD / 2)
 
     drawing.layout.write(path)

@@ -18,12 +18,14 @@ it in one n-well inside an n+ guard ring. Each transistor has its gate bar and d
 top and its sources on the rail or on a source bar. A Metal3 stub runs from every terminal
 to a Metal2 track, either over the devices where they are tall enough or in the channel
 above the row. The tracks run to Metal3 trunks on the right, and both MIM capacitors lie
-over the trunks. The rails end on Metal3 supply straps on the left.
+over the trunks. The rails end on Metal3 supply straps on the left. The clamp's buffer is
+the only NMOS with a terminal on vdd, and its drain reaches vdd through a trunk that meets
+the first PMOS rail, which is drawn out to it.
 
 | rows, bottom up | devices |
 |---|---|
-| resistors | xrgate (48 legs) and xrzero (40 legs) |
-| composite | xm1, xnshunt, xnclampref, xnclamp |
+| resistors | xrgate (48 legs) and xrlead (10 legs) |
+| composite | xm1, xnshunt, xnclampref, xnclamp, xnbuf, xnbufsink |
 | sink | xnsink in two halves around xnsinkref |
 | level, three rows | xm2 and xnreflow, single 2 um fingers |
 | follower | xnfollow and xnrefhigh, xncasref and xncas |
