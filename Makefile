@@ -47,7 +47,8 @@ codes:
 	  --out build/records/codes 2>&1 | tee build/records/codes.log
 	$(PYTHON) scripts/records.py codes-write --command "$(CODES_RUN)"
 
-# each block's shortest bench once at each crossing (CROSSINGS=... CROSSING_BENCHES=... narrow it)
+# each block's shortest bench once at each crossing, then the loop bench alone over process, supply
+# and temperature, RECORD_JOBS crossings at a time (CROSSINGS=... CROSSING_BENCHES=... narrow it)
 crossings:
 	$(PYTHON) scripts/records.py crossings-prepare --corners "$(CROSSINGS)" --benches "$(CROSSING_BENCHES)"
 	@mkdir -p build/records/crossings
@@ -56,6 +57,9 @@ crossings:
 	  signoff sim $$config $$benches --corner $$crossing --samples 0 -j $(RECORD_JOBS) \
 	    --out build/records/crossings/$$crossing < /dev/null > build/records/crossings/$$crossing.log 2>&1 || true; \
 	done < build/records/crossings.plan
+	@xargs -r -L 1 -P $(RECORD_JOBS) sh -c 'echo "signoff sim $$1 $$2 --corner $$0"; \
+	  signoff sim $$1 $$2 --corner $$0 --samples 0 -j 1 --out build/records/crossings/$$0 \
+	    < /dev/null > build/records/crossings/$$0.log 2>&1 || true' < build/records/crossings_loop.plan
 	$(PYTHON) scripts/records.py crossings-write --command "$(CROSSINGS_RUN)"
 
 # datasheet curves: response and noise spectrum at tt, then the plots from a whole run's records

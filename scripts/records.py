@@ -30,6 +30,7 @@ BLOCK_BENCHES = [
     ("startup", "bias and whole core"),
     ("offset_loop_block", "offset loop"),
     ("offset", "whole core"),
+    ("saturation", "converter"),
 ]
 
 VDDD = {3.0: 1.08, 3.3: 1.2, 3.6: 1.32}
@@ -46,6 +47,27 @@ CROSSINGS = [
     {"name": "fast_slow_passives", "process": "ff", "vdd": 3.6, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "bcs"},
 ]
 COMMON_MODE = [("slow_cold", 1.2), ("slow_cold", 1.4), ("fast_cold", 1.2), ("fast_cold", 1.4)]
+
+# the loop bench alone at every process and both ends of supply and temperature
+LOOP_BENCH = "loop"
+LOOP_PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
+LOOP_SUPPLIES = [3.0, 3.6]
+LOOP_TEMPERATURES = [-40, 85]
+LOOP_KINDS = ["diff", "cm", "offset", "converter"]
+PASSIVES = {"ss": "wcs", "ff": "bcs"}
+
+
+def loop_grid():
+    corners = []
+    for process in LOOP_PROCESSES:
+        for vdd in LOOP_SUPPLIES:
+            for temp in LOOP_TEMPERATURES:
+                corner = {"name": f"loop_{process}_{'low' if vdd < 3.3 else 'high'}_{'cold' if temp < 0 else 'hot'}",
+                          "process": process, "vdd": vdd, "temp": temp}
+                if process in PASSIVES:
+                    corner.update(res=PASSIVES[process], cap=PASSIVES[process], hbt=PASSIVES[process])
+                corners.append({**corner, "params": {"vddd": VDDD[vdd]}})
+    return corners
 
 
 class RecordError(Exception):
@@ -334,6 +356,8 @@ def prepare_crossings(names, wanted):
     for base, level in COMMON_MODE:
         name = f"{base}_cm_{'low' if level < 1.3 else 'high'}"
         corners.append({**locked[base], "name": name, "params": {**locked[base].get("params", {}), "vin_cm": level}})
+    grid = loop_grid()
+    corners += grid
     by_name = {corner["name"]: corner for corner in corners}
     names = names or list(by_name)
     if set(names) - set(by_name):
@@ -369,16 +393,25 @@ def prepare_crossings(names, wanted):
             bench["command"] = bench["command"].replace(str(deck), str(copy))
     (RECORDS / "crossings_cm.toml").write_text(toml_text(config))
 
-    # a crossing that fails to start must not show an older run's table
-    plan = []
+    # a crossing that fails to start must not show an older run's table; the loop grid runs
+    # one bench a crossing, so its own plan runs several crossings at once
+    plan, loop_plan = [], []
+    grid_names = {corner["name"] for corner in grid}
     for name in names:
         (RECORDS / "crossings" / name / "spec/table.md").unlink(missing_ok=True)
+        (RECORDS / "crossings" / name / "spec" / LOOP_BENCH / name / "command.log").unlink(missing_ok=True)
+        if name in grid_names:
+            if LOOP_BENCH in present:
+                loop_plan.append(f"{name} {RECORDS / 'crossings.toml'} {LOOP_BENCH}")
+            continue
         scratch = "crossings_cm.toml" if "vin_cm" in by_name[name]["params"] else "crossings.toml"
         plan.append(f"{name} {RECORDS / scratch} {' '.join(present)}")
-    (RECORDS / "crossings.plan").write_text("\n".join(plan) + "\n")
+    (RECORDS / "crossings.plan").write_text("".join(line + "\n" for line in plan))
+    (RECORDS / "crossings_loop.plan").write_text("".join(line + "\n" for line in loop_plan))
     (RECORDS / "crossings.json").write_text(json.dumps(
-        {"corners": [by_name[name] for name in names], "all": list(by_name), "present": present,
-         "absent": absent}, indent=1))
+        {"corners": [by_name[name] for name in names if name not in grid_names],
+         "grid": [by_name[name] for name in names if name in grid_names and LOOP_BENCH in present],
+         "all": list(by_name), "present": present, "absent": absent}, indent=1))
 
 
 def crossing_rows(config, limits, benches):
@@ -402,10 +435,11 @@ def crossings_body(plan, tables, config, limits, command):
     if len(set(abouts)) != len(abouts):
         raise RecordError("two rows share one about text, so a run's table can't tell them apart")
 
-    not_run = [crossing for crossing in plan.get("all", []) if crossing not in [c["name"] for c in corners]]
+    run = [c["name"] for c in corners + plan.get("grid", [])]
+    not_run = [crossing for crossing in plan.get("all", []) if crossing not in run]
     text = [
         paragraph("Each block's shortest bench is run once at the crossings of the specification's "
-                  "ranges of process, supply, temperature and input common mode, beyond the four "
+                  "ranges of process, supply, temperature and input common mode, beyond the "
                   "corners of the locked limits. The crossings are corners added to a scratch copy of "
                   "the limits, and the HBT models follow the transistors. The benches set vin_cm in "
                   "the deck, and a corner's parameter does not reach a command bench's own .param, so "
@@ -416,11 +450,14 @@ def crossings_body(plan, tables, config, limits, command):
                   + (f" Crossings not run in this record: {', '.join(not_run)}." if not_run else "")
                   + (f" Benches not run, because they are not in the configuration yet: {', '.join(absent)}."
                      if absent else "")),
-        list_table(["bench", "block"], [[name, block] for name, block in BLOCK_BENCHES if name in present]),
-        list_table(["crossing", "process", "vdd (V)", "temp (C)", "passives", "vin_cm (V)"],
-                   [[corner["name"], corner["process"], f"{corner['vdd']:.1f}", f"{corner['temp']:g}",
-                     passives(corner), f"{corner['params'].get('vin_cm', 1.3):.1f}"] for corner in corners]),
     ]
+    if corners:
+        text += [
+            list_table(["bench", "block"], [[name, block] for name, block in BLOCK_BENCHES if name in present]),
+            list_table(["crossing", "process", "vdd (V)", "temp (C)", "passives", "vin_cm (V)"],
+                       [[corner["name"], corner["process"], f"{corner['vdd']:.1f}", f"{corner['temp']:g}",
+                         passives(corner), f"{corner['params'].get('vin_cm', 1.3):.1f}"] for corner in corners]),
+        ]
 
     missing = []
     for corner in corners:
@@ -441,15 +478,108 @@ def crossings_body(plan, tables, config, limits, command):
     return "\n".join(text), missing
 
 
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def read_figures(path):
+    """The 'name = number' lines of a bench's command.log, as {name: value}."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such file")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line)
+        if match:
+            if match[1] in figures:
+                raise RecordError(f"{path}: {match[1]} is printed twice")
+            figures[match[1]] = float(match[2])
+    return figures
+
+
+def worst_loops(figures, kind):
+    """The loop of one kind with the least margin, as (tag, margin, crossover in MHz or None)."""
+    found = [(value, match[1]) for name, value in figures.items()
+             if (match := re.fullmatch(rf"pm_{kind}_(\w+)_deg", name))]
+    if not found:
+        return None
+    margin, tag = min(found)
+    return tag, margin, figures.get(f"fc_{kind}_{tag}_mhz")
+
+
+def loop_rows(config, limits):
+    rows = {row["figure"]: row for row in limits["spec"] + config.get("spec", []) if "samples" not in row}
+    missing = [kind for kind in LOOP_KINDS if f"{LOOP_BENCH}.pm_{kind}_deg" not in rows]
+    if missing:
+        raise RecordError(f"no row without samples judges {', '.join(f'pm_{kind}_deg' for kind in missing)}")
+    return [rows[f"{LOOP_BENCH}.pm_{kind}_deg"] for kind in LOOP_KINDS]
+
+
+def grid_body(grid, tables, figures, config, limits):
+    """The loop grid's tables: each row's worst margin with signoff's verdict, then the loop of each
+    kind that sets it and the clamps that stayed open."""
+    rows = loop_rows(config, limits)
+    margins, loops, missing = [], [], []
+    for corner in grid:
+        table, found = tables.get(corner["name"]) or {}, figures.get(corner["name"]) or {}
+        cells, verdicts = [], []
+        for row in rows:
+            entry = table.get(row.get("about", row["name"]))
+            if entry is None or not entry["Worst"]:
+                missing.append((corner["name"], row["name"]))
+                cells.append("no figure")
+                verdicts.append(f"{row['name']} {entry['Status'] if entry else 'no run'}")
+            else:
+                cells.append(entry["Worst"])
+                verdicts.append(f"{row['name']} {entry['Status']}")
+        statuses = {verdict.split(" ", 1)[1] for verdict in verdicts}
+        verdict = statuses.pop() if len(statuses) == 1 else ", ".join(verdicts)
+        if missing and missing[-1][0] == corner["name"]:
+            verdict += f", see build/records/crossings/{corner['name']}.log"
+        margins.append([corner["name"], corner["process"], f"{corner['vdd']:.1f}", f"{corner['temp']:g}",
+                        passives(corner)] + cells + [verdict])
+
+        worst = []
+        for kind in LOOP_KINDS:
+            loop = worst_loops(found, kind)
+            worst.append("no figure" if loop is None else
+                         f"{loop[0]}, {loop[1]:.1f}" + (f" at {loop[2]:.3g} MHz" if loop[2] is not None else ""))
+        opened = sorted((match[1], value) for name, value in found.items()
+                        if (match := re.fullmatch(r"open_(\w+)_db", name)))
+        loops.append([corner["name"]] + worst
+                     + ["; ".join(f"{tag}, {value:.1f} dB" for tag, value in opened) or "none"])
+
+    text = [
+        paragraph("The loop bench alone is run at every process at both ends of supply and "
+                  "temperature, with the passives at their worst case at ss, at their best case at ff "
+                  "and typical otherwise, the HBT models following the transistors. Each point is a "
+                  "run of its own, with signoff's verdict on the four loop rows. The second table "
+                  "names the loop with the least margin of each kind (in degrees, with its crossover) "
+                  "and every current clamp that the bench found open, with its peak loop gain."),
+        "Margins (deg):", "",
+        list_table(["crossing", "process", "vdd (V)", "temp (C)", "passives"] + [row["name"] for row in rows]
+                   + ["verdict"], margins),
+        "Loop with the least margin of each kind:", "",
+        list_table(["crossing"] + LOOP_KINDS + ["open clamps"], loops),
+    ]
+    return "\n".join(text), missing
+
+
 def write_crossings(command):
     plan = json.loads((RECORDS / "crossings.json").read_text())
     config = tomllib.loads(CONFIG.read_text())
     limits = tomllib.loads(LIMITS.read_text())
-    tables = {}
-    for corner in plan["corners"]:
-        path = RECORDS / "crossings" / corner["name"] / "spec/table.md"
-        tables[corner["name"]] = read_table(path) if path.is_file() else None
+    tables, figures = {}, {}
+    for corner in plan["corners"] + plan.get("grid", []):
+        folder = RECORDS / "crossings" / corner["name"]
+        tables[corner["name"]] = read_table(folder / "spec/table.md") if (folder / "spec/table.md").is_file() else None
+        log = folder / "spec" / LOOP_BENCH / corner["name"] / "command.log"
+        figures[corner["name"]] = read_figures(log) if log.is_file() else None
     body, missing = crossings_body(plan, tables, config, limits, command)
+    if plan.get("grid"):
+        grid, grid_missing = grid_body(plan["grid"], tables, figures, config, limits)
+        body = body.rstrip("\n") + "\n\n" + heading("Loop margins over process, supply and temperature", "~") \
+            + "\n" + grid
+        missing += grid_missing
     write_section(DOC, SECTIONS[1], body)
     return missing
 

@@ -169,3 +169,80 @@ def test_toml_text_reads_back_as_the_configuration():
     assert tomllib.loads(records.toml_text(config)) == config
     corners = {"corner": [{"name": "x", "vdd": 3.0, "temp": -40, "params": {"vddd": 1.08, "vin_cm": 1.2}}]}
     assert tomllib.loads(records.toml_text(corners)) == corners
+
+
+# the loop grid
+
+def test_loop_grid_covers_every_process_supply_and_temperature():
+    grid = records.loop_grid()
+    assert len(grid) == 20 and len({corner["name"] for corner in grid}) == 20
+    points = {(corner["process"], corner["vdd"], corner["temp"]) for corner in grid}
+    assert points == {(p, v, t) for p in ["tt", "ss", "ff", "sf", "fs"] for v in [3.0, 3.6] for t in [-40, 85]}
+    by_name = {corner["name"]: corner for corner in grid}
+    slow = by_name["loop_ss_high_hot"]
+    assert (slow["vdd"], slow["temp"], slow["res"], slow["cap"], slow["hbt"]) == (3.6, 85, "wcs", "wcs", "wcs")
+    assert by_name["loop_ff_low_cold"]["res"] == "bcs" and by_name["loop_ff_low_cold"]["params"] == {"vddd": 1.08}
+    assert "res" not in by_name["loop_sf_low_hot"] and records.passives(by_name["loop_sf_low_hot"]) == "typical"
+    assert tomllib.loads(records.toml_text({"corner": grid}))["corner"] == grid
+
+
+def test_figures_known_answer():
+    figures = records.read_figures(CASES / "loop_command.log")
+    assert figures["pm_converter_follow_code0_max_deg"] == 58.2
+    assert figures["open_converter_clamp_code15_max_db"] == -18.6
+    assert len(figures) == 23
+
+
+def test_figures_missing_or_printed_twice_fail(tmp_path):
+    with pytest.raises(records.RecordError, match="no such file"):
+        records.read_figures(tmp_path / "command.log")
+    path = tmp_path / "command.log"
+    path.write_text("pm_diff_deg = 70\npm_diff_deg = 71\n")
+    with pytest.raises(records.RecordError, match="twice"):
+        records.read_figures(path)
+
+
+@pytest.mark.parametrize("first, second", [(58.2, 66.4), (66.4, 58.2)])
+def test_worst_loop_in_either_order(first, second):
+    figures = {"pm_converter_deg": min(first, second),
+               "pm_converter_follow_code0_max_deg": first, "fc_converter_follow_code0_max_mhz": 0.77,
+               "pm_converter_clamp_code15_max_deg": second, "fc_converter_clamp_code15_max_mhz": 0.61}
+    tag, margin, crossover = records.worst_loops(figures, "converter")
+    assert margin == min(first, second)
+    assert (tag, crossover) == (("follow_code0_max", 0.77) if first < second else ("clamp_code15_max", 0.61))
+    assert records.worst_loops(figures, "diff") is None
+
+
+def loop_limits():
+    text = (CASES / "loop_table.md").read_text()
+    abouts = [line.split("|")[1].strip() for line in text.splitlines()[2:]]
+    rows = [{"name": f"pm_{kind}", "figure": f"loop.pm_{kind}_deg", "min": 55, "about": about}
+            for kind, about in zip(["diff", "cm", "offset", "converter"], abouts)]
+    return {"spec": rows[:2]}, {"spec": rows[2:] + [{"name": "pm_cm_mismatch", "figure": "loop.pm_cm_deg",
+                                                     "samples": 10, "about": "mismatch"}]}
+
+
+def test_grid_tables_and_missing_runs():
+    limits, config = loop_limits()
+    grid = {corner["name"]: corner for corner in records.loop_grid()}
+    run, lost = grid["loop_ss_high_hot"], grid["loop_tt_low_cold"]
+    tables = {run["name"]: records.read_table(CASES / "loop_table.md"), lost["name"]: None}
+    figures = {run["name"]: records.read_figures(CASES / "loop_command.log"), lost["name"]: None}
+    body, missing = records.grid_body([run, lost], tables, figures, config, limits)
+
+    assert "   * - loop_ss_high_hot\n     - ss\n     - 3.6\n     - 85\n     - wcs\n     - 74.715\n     - 63.37\n" \
+           "     - 85.308\n     - 58.2\n     - met on the schematic\n" in body
+    assert "     - follow_code0_max, 58.2 at 0.772 MHz\n" in body
+    assert "     - cm_local_max" not in body and "     - local_max, 63.4 at 145 MHz\n" in body
+    assert "     - converter_clamp_code15_max, -18.6 dB\n" in body
+    assert missing == [("loop_tt_low_cold", name) for name in ["pm_diff", "pm_cm", "pm_offset", "pm_converter"]]
+    assert "see build/records/crossings/loop_tt_low_cold.log" in body
+    assert "   * - loop_tt_low_cold\n     - no figure\n     - no figure\n     - no figure\n     - no figure\n     - none\n" in body
+    assert "     - no run, see build/records/crossings/loop_tt_low_cold.log\n" in body
+
+
+def test_grid_needs_every_loop_row():
+    limits, config = loop_limits()
+    config["spec"] = config["spec"][:1]
+    with pytest.raises(records.RecordError, match="pm_converter_deg"):
+        records.grid_body(records.loop_grid()[:1], {}, {}, config, limits)
