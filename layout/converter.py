@@ -340,12 +340,12 @@ def floorplan():
 
     # pmos block
     drain = {"A": ("xpdiode", "drain", "drain", "vdd"), "B": ("xpout", "iexp", "drain", "vdd")}
-    rows.append(Row("drain_mirror", "p", [dummy("p", 7.5, 2.0)]
-                    + interleave("ABBA", drain, "p", 7.5, 2.0, ends=False)
-                    + [Mos("xpsink", "p", 3.375, 2.0, 1, "sinkref", "drain", "vdd"),
-                       Mos("xpclamp", "p", 3.75, 2.0, 1, "sense", "drain", "vdd")]
-                    + interleave("ABBA", drain, "p", 7.5, 2.0, ends=False)
-                    + [dummy("p", 7.5, 2.0)]
+    rows.append(Row("drain_mirror", "p", [dummy("p", 15.0, 2.0)]
+                    + interleave("ABBA", drain, "p", 15.0, 2.0, ends=False)
+                    + [Mos("xpsink", "p", 6.75, 2.0, 1, "sinkref", "drain", "vdd"),
+                       Mos("xpclamp", "p", 7.5, 2.0, 1, "sense", "drain", "vdd")]
+                    + interleave("ABBA", drain, "p", 15.0, 2.0, ends=False)
+                    + [dummy("p", 15.0, 2.0)]
                     + interleave("O", {"O": ("xpoffset", "drain", "ib", "vdd")}, "p", 1.2, 4.0)))
     output = {"A": ("xpdac", "pdac", "pdac", "vdd"), "B": ("xpiout", "iexp", "pdac", "vdd"),
               "C": ("xpi0", "i0", "pdac", "vdd")}
