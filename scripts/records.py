@@ -327,8 +327,9 @@ def variant(deck, folder):
     for line in lines:
         if pattern.match(line):
             continue
+        # a path with a variable, such as $SIGNOFF_DIR, is the run's and stays as written
         match = re.match(r"""(\s*\.include\s+)['"]?([^'"\s]+)['"]?\s*$""", line, re.I)
-        if match and not Path(match[2]).is_absolute():
+        if match and not Path(match[2]).is_absolute() and "$" not in match[2]:
             line = f'{match[1]}"{(deck.parent / match[2]).resolve()}"'
         out.append(line)
     copy = folder / deck.name
@@ -482,7 +483,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][
 
 
 def read_figures(path):
-    """The 'name = number' lines of a bench's command.log, as {name: value}."""
+    """The 'name = number' lines of a bench's command.log, as {name: value}; a name printed twice
+    must keep its value."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no such file")
@@ -490,8 +492,8 @@ def read_figures(path):
     for line in path.read_text().splitlines():
         match = FIGURE.match(line)
         if match:
-            if match[1] in figures:
-                raise RecordError(f"{path}: {match[1]} is printed twice")
+            if figures.get(match[1], float(match[2])) != float(match[2]):
+                raise RecordError(f"{path}: {match[1]} is printed twice, with two values")
             figures[match[1]] = float(match[2])
     return figures
 
@@ -572,7 +574,8 @@ def write_crossings(command):
     for corner in plan["corners"] + plan.get("grid", []):
         folder = RECORDS / "crossings" / corner["name"]
         tables[corner["name"]] = read_table(folder / "spec/table.md") if (folder / "spec/table.md").is_file() else None
-        log = folder / "spec" / LOOP_BENCH / corner["name"] / "command.log"
+    for corner in plan.get("grid", []):
+        log = RECORDS / "crossings" / corner["name"] / "spec" / LOOP_BENCH / corner["name"] / "command.log"
         figures[corner["name"]] = read_figures(log) if log.is_file() else None
     body, missing = crossings_body(plan, tables, config, limits, command)
     if plan.get("grid"):

@@ -149,11 +149,13 @@ def test_variant_deck_drops_vin_cm_and_fixes_includes(tmp_path):
     source = tmp_path / "benches"
     source.mkdir()
     deck = source / "ac.sp"
-    deck.write_text("title\n.include ../cells/core.spice\n.param trim_code = 8\n.param vin_cm = 1.3\nv1 a 0 {vin_cm}\n")
+    deck.write_text("title\n.include ../cells/core.spice\n.param trim_code = 8\n.param vin_cm = 1.3\nv1 a 0 {vin_cm}\n"
+                    ".include $SIGNOFF_DIR/trim_reg.spice\n")
     copy = records.variant(deck, tmp_path)
     lines = copy.read_text().splitlines()
     assert lines[0] == "title"
     assert lines[1] == f'.include "{(tmp_path / "cells/core.spice").resolve()}"'
+    assert lines[-1] == ".include $SIGNOFF_DIR/trim_reg.spice"
     assert ".param trim_code = 8" in lines
     assert not any("param vin_cm" in line for line in lines)
 
@@ -197,6 +199,8 @@ def test_figures_missing_or_printed_twice_fail(tmp_path):
     with pytest.raises(records.RecordError, match="no such file"):
         records.read_figures(tmp_path / "command.log")
     path = tmp_path / "command.log"
+    path.write_text("vc_middle = 2.2\nvc_middle = 2.2\n")
+    assert records.read_figures(path) == {"vc_middle": 2.2}
     path.write_text("pm_diff_deg = 70\npm_diff_deg = 71\n")
     with pytest.raises(records.RecordError, match="twice"):
         records.read_figures(path)
