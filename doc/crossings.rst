@@ -351,7 +351,7 @@ Crossings of the ranges
 -----------------------
 
 Each block's shortest bench is run once at the crossings of the specification's ranges of
-process, supply, temperature and input common mode, beyond the four corners of the locked
+process, supply, temperature and input common mode, beyond the corners of the locked
 limits. The crossings are corners added to a scratch copy of the limits, and the HBT
 models follow the transistors. The benches set vin_cm in the deck, and a corner's
 parameter does not reach a command bench's own .param, so the common-mode crossings run
@@ -380,6 +380,8 @@ Made by ``make crossings``.
      - offset loop
    * - offset
      - whole core
+   * - saturation
+     - converter
 
 .. list-table::
    :header-rows: 1
@@ -477,12 +479,12 @@ At slow_cold_high:
    * - converter
      - converter_range
      - at least 15
-     - 20.239 dB
+     - 20.107 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 43.434 MHz
+     - 43.432 MHz
      - met on the schematic
    * - loop
      - pm_diff
@@ -492,22 +494,22 @@ At slow_cold_high:
    * - loop
      - pm_cm
      - at least 55
-     - 62.85 deg
+     - 62.849 deg
      - met on the schematic
    * - startup
      - startup
      - at most 20
-     - 2.659 us
+     - 4.7478 us
      - met on the schematic
    * - converter
      - converter_vy
      - at most 10
-     - 1.9781 mV
+     - 2.0553 mV
      - met on the schematic
    * - gaincell
      - gaincell_gm
      - at least 0.9, at most 1.1
-     - 0.99023
+     - 0.99022
      - met on the schematic
    * - offset
      - offset
@@ -522,12 +524,22 @@ At slow_cold_high:
    * - loop
      - pm_converter
      - at least 55
-     - 65.698 deg
+     - 71.083 deg
+     - met on the schematic
+   * - saturation
+     - converter_saturation
+     - at least 0
+     - 0.05644 V
      - met on the schematic
    * - loop
      - pm_offset
      - at least 55
      - 85.01 deg
+     - met on the schematic
+   * - startup
+     - powerup_code
+     - at most 0
+     - 0
      - met on the schematic
 
 At fast_hot_low:
@@ -544,12 +556,12 @@ At fast_hot_low:
    * - converter
      - converter_range
      - at least 15
-     - 19.216 dB
+     - 19.244 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 49.417 MHz
+     - 49.413 MHz
      - met on the schematic
    * - loop
      - pm_diff
@@ -564,12 +576,12 @@ At fast_hot_low:
    * - startup
      - startup
      - at most 20
-     - 2.2848 us
+     - 4.7228 us
      - met on the schematic
    * - converter
      - converter_vy
      - at most 10
-     - 2.201 mV
+     - 1.9311 mV
      - met on the schematic
    * - gaincell
      - gaincell_gm
@@ -589,12 +601,22 @@ At fast_hot_low:
    * - loop
      - pm_converter
      - at least 55
-     - 61.295 deg
+     - 60.392 deg
+     - met on the schematic
+   * - saturation
+     - converter_saturation
+     - at least 0
+     - 0.02737 V
      - met on the schematic
    * - loop
      - pm_offset
      - at least 55
      - 85.441 deg
+     - met on the schematic
+   * - startup
+     - powerup_code
+     - at most 0
+     - 0
      - met on the schematic
 
 At sf_typical:
@@ -611,12 +633,12 @@ At sf_typical:
    * - converter
      - converter_range
      - at least 15
-     - 19.483 dB
+     - 19.51 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 46.706 MHz
+     - 46.703 MHz
      - met on the schematic
    * - loop
      - pm_diff
@@ -626,17 +648,17 @@ At sf_typical:
    * - loop
      - pm_cm
      - at least 55
-     - 62.316 deg
+     - 62.315 deg
      - met on the schematic
    * - startup
      - startup
      - at most 20
-     - 2.6195 us
+     - 4.7708 us
      - met on the schematic
    * - converter
      - converter_vy
      - at most 10
-     - 2.0006 mV
+     - 1.9515 mV
      - met on the schematic
    * - gaincell
      - gaincell_gm
@@ -656,12 +678,22 @@ At sf_typical:
    * - loop
      - pm_converter
      - at least 55
-     - 62.494 deg
+     - 66.976 deg
+     - met on the schematic
+   * - saturation
+     - converter_saturation
+     - at least 0
+     - 0.05349 V
      - met on the schematic
    * - loop
      - pm_offset
      - at least 55
      - 85.23 deg
+     - met on the schematic
+   * - startup
+     - powerup_code
+     - at most 0
+     - 0
      - met on the schematic
 
 At fs_typical:
@@ -678,12 +710,12 @@ At fs_typical:
    * - converter
      - converter_range
      - at least 15
-     - 19.691 dB
+     - 19.718 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 47.726 MHz
+     - 47.722 MHz
      - met on the schematic
    * - loop
      - pm_diff
@@ -698,12 +730,12 @@ At fs_typical:
    * - startup
      - startup
      - at most 20
-     - 2.4423 us
+     - 4.7429 us
      - met on the schematic
    * - converter
      - converter_vy
      - at most 10
-     - 2.052 mV
+     - 1.9851 mV
      - met on the schematic
    * - gaincell
      - gaincell_gm
@@ -723,12 +755,22 @@ At fs_typical:
    * - loop
      - pm_converter
      - at least 55
-     - 62.241 deg
+     - 66.506 deg
+     - met on the schematic
+   * - saturation
+     - converter_saturation
+     - at least 0
+     - 0.05086 V
      - met on the schematic
    * - loop
      - pm_offset
      - at least 55
      - 85.173 deg
+     - met on the schematic
+   * - startup
+     - powerup_code
+     - at most 0
+     - 0
      - met on the schematic
 
 At sf_hot_low:
@@ -745,12 +787,12 @@ At sf_hot_low:
    * - converter
      - converter_range
      - at least 15
-     - 18.929 dB
+     - 18.957 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 43.859 MHz
+     - 43.856 MHz
      - met on the schematic
    * - loop
      - pm_diff
@@ -765,12 +807,12 @@ At sf_hot_low:
    * - startup
      - startup
      - at most 20
-     - 2.5038 us
+     - 5.0546 us
      - met on the schematic
    * - converter
      - converter_vy
      - at most 10
-     - 2.2433 mV
+     - 1.9922 mV
      - met on the schematic
    * - gaincell
      - gaincell_gm
@@ -790,12 +832,22 @@ At sf_hot_low:
    * - loop
      - pm_converter
      - at least 55
-     - 63.037 deg
+     - 65.748 deg
+     - met on the schematic
+   * - saturation
+     - converter_saturation
+     - at least 0
+     - 0.04436 V
      - met on the schematic
    * - loop
      - pm_offset
      - at least 55
      - 85.453 deg
+     - met on the schematic
+   * - startup
+     - powerup_code
+     - at most 0
+     - 0
      - met on the schematic
 
 At fs_hot_low:
@@ -812,12 +864,12 @@ At fs_hot_low:
    * - converter
      - converter_range
      - at least 15
-     - 19.194 dB
+     - 19.224 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 45.034 MHz
+     - 45.031 MHz
      - met on the schematic
    * - loop
      - pm_diff
@@ -832,12 +884,12 @@ At fs_hot_low:
    * - startup
      - startup
      - at most 20
-     - 2.3162 us
+     - 4.8334 us
      - met on the schematic
    * - converter
      - converter_vy
      - at most 10
-     - 2.3538 mV
+     - 2.0291 mV
      - met on the schematic
    * - gaincell
      - gaincell_gm
@@ -847,7 +899,7 @@ At fs_hot_low:
    * - offset
      - offset
      - at most 20
-     - 0.52108 mV
+     - 0.52109 mV
      - met on the schematic
    * - offset_loop_block
      - offset_injector_range
@@ -857,12 +909,22 @@ At fs_hot_low:
    * - loop
      - pm_converter
      - at least 55
-     - 63.699 deg
+     - 65.302 deg
+     - met on the schematic
+   * - saturation
+     - converter_saturation
+     - at least 0
+     - 0.04644 V
      - met on the schematic
    * - loop
      - pm_offset
      - at least 55
      - 85.389 deg
+     - met on the schematic
+   * - startup
+     - powerup_code
+     - at most 0
+     - 0
      - met on the schematic
 
 At slow_fast_passives:
@@ -879,17 +941,17 @@ At slow_fast_passives:
    * - converter
      - converter_range
      - at least 15
-     - 18.897 dB
+     - 18.929 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 50.958 MHz
+     - 50.951 MHz
      - met on the schematic
    * - loop
      - pm_diff
      - at least 55
-     - 71.844 deg
+     - 71.845 deg
      - met on the schematic
    * - loop
      - pm_cm
@@ -899,12 +961,12 @@ At slow_fast_passives:
    * - startup
      - startup
      - at most 20
-     - 2.7315 us
+     - 4.3792 us
      - met on the schematic
    * - converter
      - converter_vy
      - at most 10
-     - 2.3578 mV
+     - 2.0714 mV
      - met on the schematic
    * - gaincell
      - gaincell_gm
@@ -924,12 +986,22 @@ At slow_fast_passives:
    * - loop
      - pm_converter
      - at least 55
-     - 59.806 deg
+     - 61.284 deg
+     - met on the schematic
+   * - saturation
+     - converter_saturation
+     - at least 0
+     - 0.02 V
      - met on the schematic
    * - loop
      - pm_offset
      - at least 55
      - 85.584 deg
+     - met on the schematic
+   * - startup
+     - powerup_code
+     - at most 0
+     - 0
      - met on the schematic
 
 At fast_slow_passives:
@@ -946,12 +1018,12 @@ At fast_slow_passives:
    * - converter
      - converter_range
      - at least 15
-     - 20.657 dB
+     - 20.509 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 42.918 MHz
+     - 42.916 MHz
      - met on the schematic
    * - loop
      - pm_diff
@@ -966,12 +1038,12 @@ At fast_slow_passives:
    * - startup
      - startup
      - at most 20
-     - 2.6569 us
+     - 4.6399 us
      - met on the schematic
    * - converter
      - converter_vy
      - at most 10
-     - 1.7968 mV
+     - 1.9044 mV
      - met on the schematic
    * - gaincell
      - gaincell_gm
@@ -991,12 +1063,22 @@ At fast_slow_passives:
    * - loop
      - pm_converter
      - at least 55
-     - 65.332 deg
+     - 68.335 deg
+     - met on the schematic
+   * - saturation
+     - converter_saturation
+     - at least 0
+     - 0.05223 V
      - met on the schematic
    * - loop
      - pm_offset
      - at least 55
      - 84.884 deg
+     - met on the schematic
+   * - startup
+     - powerup_code
+     - at most 0
+     - 0
      - met on the schematic
 
 At slow_cold_cm_low:
@@ -1013,12 +1095,12 @@ At slow_cold_cm_low:
    * - converter
      - converter_range
      - at least 15
-     - 20.186 dB
+     - 20.214 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 43.249 MHz
+     - 43.247 MHz
      - met on the schematic
    * - loop
      - pm_diff
@@ -1033,12 +1115,12 @@ At slow_cold_cm_low:
    * - startup
      - startup
      - at most 20
-     - 3.0608 us
+     - 4.979 us
      - met on the schematic
    * - converter
      - converter_vy
      - at most 10
-     - 2.0033 mV
+     - 2.0665 mV
      - met on the schematic
    * - gaincell
      - gaincell_gm
@@ -1058,12 +1140,22 @@ At slow_cold_cm_low:
    * - loop
      - pm_converter
      - at least 55
-     - 64.539 deg
+     - 72.936 deg
+     - met on the schematic
+   * - saturation
+     - converter_saturation
+     - at least 0
+     - 0.05525 V
      - met on the schematic
    * - loop
      - pm_offset
      - at least 55
      - 85.109 deg
+     - met on the schematic
+   * - startup
+     - powerup_code
+     - at most 0
+     - 0
      - met on the schematic
 
 At slow_cold_cm_high:
@@ -1080,12 +1172,12 @@ At slow_cold_cm_high:
    * - converter
      - converter_range
      - at least 15
-     - 20.186 dB
+     - 20.214 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 43.248 MHz
+     - 43.245 MHz
      - met on the schematic
    * - loop
      - pm_diff
@@ -1100,17 +1192,17 @@ At slow_cold_cm_high:
    * - startup
      - startup
      - at most 20
-     - 3.0608 us
+     - 4.9791 us
      - met on the schematic
    * - converter
      - converter_vy
      - at most 10
-     - 2.0033 mV
+     - 2.0665 mV
      - met on the schematic
    * - gaincell
      - gaincell_gm
      - at least 0.9, at most 1.1
-     - 0.98928
+     - 0.98813
      - met on the schematic
    * - offset
      - offset
@@ -1125,12 +1217,22 @@ At slow_cold_cm_high:
    * - loop
      - pm_converter
      - at least 55
-     - 64.539 deg
+     - 72.936 deg
+     - met on the schematic
+   * - saturation
+     - converter_saturation
+     - at least 0
+     - 0.05525 V
      - met on the schematic
    * - loop
      - pm_offset
      - at least 55
      - 85.109 deg
+     - met on the schematic
+   * - startup
+     - powerup_code
+     - at most 0
+     - 0
      - met on the schematic
 
 At fast_cold_cm_low:
@@ -1147,12 +1249,12 @@ At fast_cold_cm_low:
    * - converter
      - converter_range
      - at least 15
-     - 20.657 dB
+     - 20.509 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 57.406 MHz
+     - 57.401 MHz
      - met on the schematic
    * - loop
      - pm_diff
@@ -1167,12 +1269,12 @@ At fast_cold_cm_low:
    * - startup
      - startup
      - at most 20
-     - 2.3074 us
+     - 4.5711 us
      - met on the schematic
    * - converter
      - converter_vy
      - at most 10
-     - 1.7975 mV
+     - 1.9049 mV
      - met on the schematic
    * - gaincell
      - gaincell_gm
@@ -1192,12 +1294,22 @@ At fast_cold_cm_low:
    * - loop
      - pm_converter
      - at least 55
-     - 59.728 deg
+     - 62.59 deg
+     - met on the schematic
+   * - saturation
+     - converter_saturation
+     - at least 0
+     - 0.05223 V
      - met on the schematic
    * - loop
      - pm_offset
      - at least 55
      - 85 deg
+     - met on the schematic
+   * - startup
+     - powerup_code
+     - at most 0
+     - 0
      - met on the schematic
 
 At fast_cold_cm_high:
@@ -1214,12 +1326,12 @@ At fast_cold_cm_high:
    * - converter
      - converter_range
      - at least 15
-     - 20.657 dB
+     - 20.509 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 57.407 MHz
+     - 57.402 MHz
      - met on the schematic
    * - loop
      - pm_diff
@@ -1234,12 +1346,12 @@ At fast_cold_cm_high:
    * - startup
      - startup
      - at most 20
-     - 2.3074 us
+     - 4.5711 us
      - met on the schematic
    * - converter
      - converter_vy
      - at most 10
-     - 1.7975 mV
+     - 1.9049 mV
      - met on the schematic
    * - gaincell
      - gaincell_gm
@@ -1259,10 +1371,378 @@ At fast_cold_cm_high:
    * - loop
      - pm_converter
      - at least 55
-     - 59.728 deg
+     - 62.59 deg
+     - met on the schematic
+   * - saturation
+     - converter_saturation
+     - at least 0
+     - 0.05223 V
      - met on the schematic
    * - loop
      - pm_offset
      - at least 55
      - 85 deg
      - met on the schematic
+   * - startup
+     - powerup_code
+     - at most 0
+     - 0
+     - met on the schematic
+
+Loop margins over process, supply and temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench alone is run at every process at both ends of supply and temperature, with
+the passives at their worst case at ss, at their best case at ff and typical otherwise,
+the HBT models following the transistors. Each point is a run of its own, with signoff's
+verdict on the four loop rows. The second table names the loop with the least margin of
+each kind (in degrees, with its crossover) and every current clamp that the bench found
+open, with its peak loop gain.
+
+Margins (deg):
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - vdd (V)
+     - temp (C)
+     - passives
+     - pm_diff
+     - pm_cm
+     - pm_offset
+     - pm_converter
+     - verdict
+   * - loop_tt_low_cold
+     - tt
+     - 3.0
+     - -40
+     - typical
+     - 71.712
+     - 61.126
+     - 85.097
+     - 67.624
+     - met on the schematic
+   * - loop_tt_low_hot
+     - tt
+     - 3.0
+     - 85
+     - typical
+     - 73.573
+     - 61.751
+     - 85.421
+     - 65.531
+     - met on the schematic
+   * - loop_tt_high_cold
+     - tt
+     - 3.6
+     - -40
+     - typical
+     - 71.484
+     - 61.016
+     - 84.997
+     - 68.14
+     - met on the schematic
+   * - loop_tt_high_hot
+     - tt
+     - 3.6
+     - 85
+     - typical
+     - 73.501
+     - 61.608
+     - 85.312
+     - 65.924
+     - met on the schematic
+   * - loop_ss_low_cold
+     - ss
+     - 3.0
+     - -40
+     - wcs
+     - 73.053
+     - 62.938
+     - 85.109
+     - 72.936
+     - met on the schematic
+   * - loop_ss_low_hot
+     - ss
+     - 3.0
+     - 85
+     - wcs
+     - 74.788
+     - 63.496
+     - 85.42
+     - 70.336
+     - met on the schematic
+   * - loop_ss_high_cold
+     - ss
+     - 3.6
+     - -40
+     - wcs
+     - 72.851
+     - 62.849
+     - 85.01
+     - 71.083
+     - met on the schematic
+   * - loop_ss_high_hot
+     - ss
+     - 3.6
+     - 85
+     - wcs
+     - 74.715
+     - 63.37
+     - 85.308
+     - 70.772
+     - met on the schematic
+   * - loop_ff_low_cold
+     - ff
+     - 3.0
+     - -40
+     - bcs
+     - 72.416
+     - 60.881
+     - 85.095
+     - 62.084
+     - met on the schematic
+   * - loop_ff_low_hot
+     - ff
+     - 3.0
+     - 85
+     - bcs
+     - 71.928
+     - 61.604
+     - 85.441
+     - 60.392
+     - met on the schematic
+   * - loop_ff_high_cold
+     - ff
+     - 3.6
+     - -40
+     - bcs
+     - 72.511
+     - 60.75
+     - 85
+     - 62.59
+     - met on the schematic
+   * - loop_ff_high_hot
+     - ff
+     - 3.6
+     - 85
+     - bcs
+     - 72.03
+     - 61.496
+     - 85.335
+     - 60.852
+     - met on the schematic
+   * - loop_sf_low_cold
+     - sf
+     - 3.0
+     - -40
+     - typical
+     - 73.057
+     - 61.975
+     - 85.127
+     - 67.849
+     - met on the schematic
+   * - loop_sf_low_hot
+     - sf
+     - 3.0
+     - 85
+     - typical
+     - 73.682
+     - 62.584
+     - 85.453
+     - 65.748
+     - met on the schematic
+   * - loop_sf_high_cold
+     - sf
+     - 3.6
+     - -40
+     - typical
+     - 72.827
+     - 61.821
+     - 85.026
+     - 68.302
+     - met on the schematic
+   * - loop_sf_high_hot
+     - sf
+     - 3.6
+     - 85
+     - typical
+     - 73.728
+     - 62.46
+     - 85.342
+     - 66.144
+     - met on the schematic
+   * - loop_fs_low_cold
+     - fs
+     - 3.0
+     - -40
+     - typical
+     - 72.798
+     - 61.942
+     - 85.067
+     - 67.379
+     - met on the schematic
+   * - loop_fs_low_hot
+     - fs
+     - 3.0
+     - 85
+     - typical
+     - 73.43
+     - 62.543
+     - 85.389
+     - 65.302
+     - met on the schematic
+   * - loop_fs_high_cold
+     - fs
+     - 3.6
+     - -40
+     - typical
+     - 72.543
+     - 61.808
+     - 84.968
+     - 67.961
+     - met on the schematic
+   * - loop_fs_high_hot
+     - fs
+     - 3.6
+     - 85
+     - typical
+     - 73.485
+     - 62.438
+     - 85.281
+     - 65.69
+     - met on the schematic
+
+Loop with the least margin of each kind:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - diff
+     - cm
+     - offset
+     - converter
+     - open clamps
+   * - loop_tt_low_cold
+     - local_min, 71.7 at 134 MHz
+     - local_max, 61.1 at 194 MHz
+     - min, 85.1 at 0.0461 MHz
+     - follow_code0_max, 67.6 at 1.75 MHz
+     - converter_clamp_code15_max, -27.2 dB
+   * - loop_tt_low_hot
+     - output_min, 73.6 at 149 MHz
+     - local_max, 61.8 at 158 MHz
+     - min, 85.4 at 0.0413 MHz
+     - follow_code0_max, 65.5 at 1.35 MHz
+     - converter_clamp_code15_max, -28.6 dB
+   * - loop_tt_high_cold
+     - local_min, 71.5 at 139 MHz
+     - local_max, 61.0 at 199 MHz
+     - min, 85.0 at 0.047 MHz
+     - follow_code0_max, 68.1 at 1.81 MHz
+     - none
+   * - loop_tt_high_hot
+     - local_min, 73.5 at 105 MHz
+     - local_max, 61.6 at 162 MHz
+     - min, 85.3 at 0.0422 MHz
+     - follow_code0_max, 65.9 at 1.38 MHz
+     - none
+   * - loop_ss_low_cold
+     - local_min, 73.1 at 120 MHz
+     - local_max, 62.9 at 173 MHz
+     - min, 85.1 at 0.0387 MHz
+     - follow_code0_max, 72.9 at 1.64 MHz
+     - converter_clamp_code15_max, -27.2 dB
+   * - loop_ss_low_hot
+     - output_min, 74.8 at 147 MHz
+     - local_max, 63.5 at 141 MHz
+     - min, 85.4 at 0.0349 MHz
+     - follow_code0_max, 70.3 at 1.25 MHz
+     - converter_clamp_code15_max, -28.5 dB
+   * - loop_ss_high_cold
+     - local_min, 72.9 at 124 MHz
+     - local_max, 62.8 at 178 MHz
+     - min, 85.0 at 0.0395 MHz
+     - clamp_code0_max, 71.1 at 18.4 MHz
+     - none
+   * - loop_ss_high_hot
+     - local_min, 74.7 at 94 MHz
+     - local_max, 63.4 at 145 MHz
+     - min, 85.3 at 0.0357 MHz
+     - follow_code0_max, 70.8 at 1.29 MHz
+     - none
+   * - loop_ff_low_cold
+     - output_min, 72.4 at 188 MHz
+     - local_max, 60.9 at 191 MHz
+     - min, 85.1 at 0.0556 MHz
+     - follow_code0_max, 62.1 at 1.88 MHz
+     - none
+   * - loop_ff_low_hot
+     - output_min, 71.9 at 151 MHz
+     - local_max, 61.6 at 155 MHz
+     - min, 85.4 at 0.0496 MHz
+     - follow_code0_max, 60.4 at 1.45 MHz
+     - converter_clamp_code15_max, -28.7 dB
+   * - loop_ff_high_cold
+     - output_min, 72.5 at 194 MHz
+     - local_max, 60.7 at 196 MHz
+     - min, 85.0 at 0.0567 MHz
+     - follow_code0_max, 62.6 at 1.94 MHz
+     - none
+   * - loop_ff_high_hot
+     - output_min, 72.0 at 156 MHz
+     - local_max, 61.5 at 159 MHz
+     - min, 85.3 at 0.0507 MHz
+     - follow_code0_max, 60.9 at 1.49 MHz
+     - none
+   * - loop_sf_low_cold
+     - local_min, 73.1 at 120 MHz
+     - local_max, 62.0 at 178 MHz
+     - min, 85.1 at 0.0457 MHz
+     - follow_code0_max, 67.8 at 1.73 MHz
+     - converter_clamp_code15_max, -27.2 dB
+   * - loop_sf_low_hot
+     - output_min, 73.7 at 148 MHz
+     - local_max, 62.6 at 145 MHz
+     - min, 85.5 at 0.041 MHz
+     - follow_code0_max, 65.7 at 1.33 MHz
+     - converter_clamp_code15_max, -28.6 dB
+   * - loop_sf_high_cold
+     - local_min, 72.8 at 124 MHz
+     - local_max, 61.8 at 183 MHz
+     - min, 85.0 at 0.0466 MHz
+     - follow_code0_max, 68.3 at 1.78 MHz
+     - none
+   * - loop_sf_high_hot
+     - output_min, 73.7 at 153 MHz
+     - local_max, 62.5 at 148 MHz
+     - min, 85.3 at 0.0419 MHz
+     - follow_code0_max, 66.1 at 1.37 MHz
+     - none
+   * - loop_fs_low_cold
+     - local_min, 72.8 at 125 MHz
+     - local_max, 61.9 at 185 MHz
+     - min, 85.1 at 0.0464 MHz
+     - follow_code0_max, 67.4 at 1.77 MHz
+     - converter_clamp_code15_max, -27.3 dB
+   * - loop_fs_low_hot
+     - output_min, 73.4 at 150 MHz
+     - local_max, 62.5 at 151 MHz
+     - min, 85.4 at 0.0417 MHz
+     - follow_code0_max, 65.3 at 1.36 MHz
+     - converter_clamp_code15_max, -28.7 dB
+   * - loop_fs_high_cold
+     - local_min, 72.5 at 130 MHz
+     - local_max, 61.8 at 190 MHz
+     - min, 85.0 at 0.0473 MHz
+     - follow_code0_max, 68.0 at 1.83 MHz
+     - none
+   * - loop_fs_high_hot
+     - output_min, 73.5 at 154 MHz
+     - local_max, 62.4 at 154 MHz
+     - min, 85.3 at 0.0426 MHz
+     - follow_code0_max, 65.7 at 1.4 MHz
+     - none
