@@ -60,42 +60,48 @@ Idle clamp
    At slow_cold and slow_hot with code 15, vc at 3.0 V cannot lift Id1 to the clamp level,
    so the clamp stays open and its loop gain peaks at -18.6 and -22.6 dB. The loop bench
    reports such a record as open, with its peak gain, and leaves it out of the margin.
-   With the clamp's buffer (below) the peaks are -27.8 and -29.1 dB.
+   With the clamp's buffer (below) the peaks are -27.2 and -28.5 dB.
 
 Clamp loop at 26 degrees at slow_hot_high
    At ss, 3.6 V and 85 C the loop bench gave the clamp 26.3 degrees at 425 kHz (code 15,
    vc at the supply). There vc at the supply only just lifts Id1 to the clamp level, and
    xnclamp carries about 0.1 uA. The Miller capacitor, tied to M1's gate through the
    200 kohm nulling resistor, passed sense forward to the gate, and while 1/gm of xnclamp
-   exceeded the nulling resistor this set a right-half-plane zero. A sweep of vc on the
-   schematic found the same at the onset of the clamp at every corner where it engages. At
-   slow_hot_high the margin was -42 to 4 degrees for vc within 8 mV of 3.59 V, and a few
-   millivolts lower the loop gain was below one at DC but rose above one near 0.4 MHz,
-   which the margin measurement refuses. This is why a mismatch sample at slow_hot_high
-   stopped with no crossover: its clamp engaged just at vc = vdd. Resizing the shunt
-   device alone gave 42 degrees. The capacitor is now driven from a source follower of the
-   gate (xnbuf, with an I0/2 sink from the DAC), so sense no longer reaches the gate
-   through it, and the nulling resistor is gone. On the extracted converter the clamp keeps
-   66.4 degrees or more at the five corners (fast_cold, code 0, where the buffer's own
-   loop crosses at 23 MHz) and 91.4 degrees at slow_hot_high with code 15. All 10 mismatch
-   samples at slow_hot_high give a margin or an open clamp, with pm_converter from 70.3 to
-   72.3 degrees.
+   exceeded the nulling resistor this set a right-half-plane zero. Sweeps of vc in steps
+   of 0.5 percent of vdd on the schematic found a worst margin of 24 degrees or less at
+   the onset of the clamp at tt, fast_cold and slow_cold_high at both codes, and down to
+   -67 degrees. At slow_hot_high the margin was -42 to 4 degrees for vc from 3.578 to
+   3.593 V, and 7 to 14 mV lower the loop gain was below one at DC but rose above one near
+   0.4 MHz, which the margin measurement refuses. This is why a mismatch sample at
+   slow_hot_high stopped with no crossover: its clamp engaged just at vc = vdd. Resizing
+   the shunt device alone gave 42 degrees on the schematic.
+
+   The capacitor is now driven from a source follower of the gate (xnbuf, with an I0/2
+   sink from the DAC), so sense no longer reaches the gate through it, and the nulling
+   resistor is gone. The loop bench breaks the clamp at the gates of M1 and the follower,
+   which both hang on the gate node. Over the same sweeps in 1 percent steps the clamp
+   keeps 74.9 degrees or more at the five corners and four crossings on the schematic. On
+   the extracted converter it keeps 66.4 degrees or more at the five corners (fast_cold,
+   code 0, where the buffer's own loop crosses at 23 MHz) and 91.4 degrees at
+   slow_hot_high with code 15. All 10 mismatch samples at slow_hot_high give a margin or
+   an open clamp, with pm_converter from 69.9 to 71.9 degrees.
 
 Shunt device in triode
-   xnshunt (1/8 um) carries 0.1 Id1 + I0/2, up to 11 uA at the clamp with code 15, with
-   VY as its drain voltage, and fell 0.46 V into triode at 3.6 V and 85 C. Its gate must
-   also sit above VY by xnfollow's saturation voltage at I0/2, where it carries least. A
-   4/4 um device left xnfollow 0.055 V into triode with vc at 0 (ff, 3.0 V, 85 C), and the
-   two margins trade against each other. At 1.6/4 um both keep 0.04 V or more at the five
-   corners and six crossings on the schematic, and the saturation record (own row
-   converter_saturation) gives 0.052 V or more for xnfollow at the five corners.
+   xnshunt (1/8 um) carries 0.1 Id1 + I0/2, up to 11 uA at the clamp with code 15, with VY
+   as its drain voltage, and fell 0.42 V into triode at slow_hot_high (schematic). Its
+   gate must also sit above VY by xnfollow's saturation voltage at I0/2, where it carries
+   least. A 4/4 um device left xnfollow 0.055 V into triode with vc at 0 (ff, 3.0 V,
+   85 C), and the two margins trade against each other. At 1.6/4 um both keep 0.04 V or more
+   at the five corners and six crossings on the schematic, and the saturation record (own
+   row converter_saturation) gives 0.052 V or more for xnfollow at the five corners.
 
 Follower margin fell with the wider shunt
    The larger transconductance of the resized shunt, with the faster clamp, moved the
    follower's crossover to 2 MHz, near the pole at Y, and left 45.5 degrees at tt (code 0,
    vc at the supply, schematic). A 50 kohm rppd in series with the 1 pF follower capacitor
-   puts a zero below that pole, and the follower keeps 62.6 degrees or more at the five
-   corners on the extracted converter (fast_cold, code 0, vc at the supply).
+   puts a zero below that pole. Over the sweeps of vc the follower keeps 66.6 degrees or
+   more on the schematic, and 62.6 degrees or more at the five corners on the extracted
+   converter (fast_cold, code 0, vc at the supply).
 
 M1 out of saturation with its gate at vdd
    With vc at the supply and the clamp idle, M1's gate sits at vdd, and M1 stays saturated
