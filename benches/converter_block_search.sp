@@ -32,7 +32,7 @@ while code < 16
   alter vcode2 dc = level2
   alter vcode1 dc = level1
   alter vcode0 dc = level0
-  dc vvc 0 3.3 0.01
+  dc vvc 1 3.3 0.04
   wrdata search.dat i(viexp)
   let code = code + 1
 end

@@ -16,8 +16,8 @@ TONE_HZ = 1e6
 def converter(folder):
     data = table(Path(folder, "converter.dat"), 3)
     vc, current, vy = data.T
-    found = window.exponential(vc, current, CONVERTER_DB)
-    return [("range_db", found.span), ("range_start_v", vc[found.start]), ("range_end_v", vc[found.end]),
+    found = window.resolved_exponential(vc, current, CONVERTER_DB)
+    return [("range_db", found.span), ("range_start_v", found.start), ("range_end_v", found.end),
             ("vy_move_mv", 1e3 * (vy.max() - vy.min()))]
 
 

@@ -22,6 +22,8 @@ vota ib_ota vdd 0
 vcmfb ib_cmfb vdd 0
 vofs ib_ofs vdd 0
 
+* vc from 1 V, on the floor at every corner, in 40 mV steps; the window's ends are
+* placed between the steps on the smooth curve (rocvga/window.py)
 vvc vc_drive 0 0
 rvc vc_drive vc 10k
 
@@ -43,7 +45,7 @@ while code < 16
   alter vcode2 dc = level2
   alter vcode1 dc = level1
   alter vcode0 dc = level0
-  dc vvc 0 3.3 0.01
+  dc vvc 1 3.3 0.04
   wrdata search.dat i(viexp)
   let code = code + 1
 end

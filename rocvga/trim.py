@@ -14,15 +14,30 @@ TOLERANCE_DB = 0.5
 SEARCH = Path(__file__).with_name("search.sp")
 
 
-def search(folder, deck=SEARCH):
-    """Range within TOLERANCE_DB of an exponential at each code, from one ngspice run."""
+def search(folder, deck=SEARCH, step=None):
+    """Range within TOLERANCE_DB of an exponential at each code, from one ngspice run; with a
+    step, the deck's vc sweep is run on that grid and each window is taken on the samples as
+    they are."""
     record = Path(folder, "search.dat")
     record.unlink(missing_ok=True)
-    spice.run(spice.compose("rocvga trim search", spice.deck_body(deck)), folder, "search")
+    body = spice.deck_body(deck)
+    name = "search"
+    if step is not None:
+        body = with_step(body, step)
+        name = "search_grid"
+    spice.run(spice.compose("rocvga trim search", body), folder, name)
     curves = spice.sweeps(spice.table(record, 2))
     if len(curves) != CODES or any(len(c) != len(curves[0]) for c in curves):
         raise spice.SimulationError(f"search.dat holds {len(curves)} sweeps of unequal or wrong count, not {CODES}")
-    return [window.exponential(c[:, 0], c[:, 1], TOLERANCE_DB).span for c in curves]
+    return [window.resolved_exponential(c[:, 0], c[:, 1], TOLERANCE_DB, step is not None).span for c in curves]
+
+
+def with_step(body, step):
+    """The deck's lines with its one vc sweep run in the given step."""
+    pattern = re.compile(r"^(\s*dc\s+vvc\s+\S+\s+\S+\s+)\S+\s*$", re.I)
+    if sum(bool(pattern.match(line)) for line in body) != 1:
+        raise spice.SimulationError("the search deck must sweep vc in exactly one 'dc vvc START STOP STEP' line")
+    return [pattern.sub(lambda match: f"{match[1]}{step:g}", line) for line in body]
 
 
 def best(ranges):

@@ -83,3 +83,217 @@ def exponential(x, current, tolerance_db):
     if np.any(current <= 0):
         raise ValueError("an exponential window needs a current that is positive everywhere")
     return widest(x, 20 * np.log10(current), tolerance_db)
+
+
+# windows with their ends between samples
+
+@dataclass
+class Range:
+    span: float
+    start: float
+    end: float
+    low: float
+    high: float
+
+
+FLAT_DB = 0.003
+FINE_V = 0.004
+EDGE_V = 1e-5
+START_V = 1e-3
+COARSE_V = 0.01
+SAME_DB = 1e-9
+
+
+def chebyshev_error(x, y):
+    """Half the least vertical width of a strip that holds every point, by the exchange method:
+    three reference points with equal alternating error, swapped for the worst point until none
+    lies farther out."""
+    x = np.asarray(x, float)
+    y = np.asarray(y, float)
+    if len(x) < 3:
+        return 0.0
+    reference = [0, len(x) // 2, len(x) - 1]
+    level = 0.0
+    for _ in range(4 * len(x)):
+        rx, ry = x[reference], y[reference]
+        # y = offset + slope x + (-1)^k level at the three reference points
+        offset, slope, level = np.linalg.solve(np.column_stack([np.ones(3), rx, [1.0, -1.0, 1.0]]), ry)
+        residual = y - offset - slope * x
+        worst = int(np.argmax(np.abs(residual)))
+        if worst in reference or abs(residual[worst]) <= abs(level) * (1 + 1e-9) + 1e-12:
+            return float(abs(residual[worst]))
+        reference = _exchange(reference, worst, np.sign(residual[worst]), np.sign(residual[reference]))
+    raise ValueError("the exchange method did not settle")
+
+
+def _exchange(reference, worst, sign, signs):
+    first, middle, last = reference
+    if worst < first:
+        return [worst, middle, last] if sign == signs[0] else [worst, first, middle]
+    if worst > last:
+        return [first, middle, worst] if sign == signs[2] else [middle, last, worst]
+    if worst < middle:
+        return [worst, middle, last] if sign == signs[0] else [first, worst, last]
+    return [first, worst, last] if sign == signs[1] else [first, middle, worst]
+
+
+def turn_on(x, y, flat=FLAT_DB):
+    """Where a record that is flat up to a sharp turn-on leaves its floor: the first sample above
+    it, the turn-on itself, where the cubic through the first four samples above the floor meets
+    it, and the cubic's slope there."""
+    above = np.nonzero(y - y[0] > flat)[0]
+    if len(above) == 0 or above[0] < 2:
+        raise ValueError("the record must hold two samples on its floor before it turns on")
+    first = int(above[0])
+    if len(x) - first < 4:
+        raise ValueError("the record must hold four samples above its turn-on")
+    curve = np.polyfit(x[first:first + 4] - x[first], y[first:first + 4] - y[0], 3)
+    roots = np.roots(curve)
+    low = x[first - 1] - (x[first] - x[first - 1]) - x[first]
+    found = [r.real for r in roots if abs(r.imag) < 1e-12 and low <= r.real <= 0]
+    if not found:
+        raise ValueError("the samples above the floor do not rise from it")
+    at = max(found)
+    return first, x[first] + at, np.polyval(np.polyder(curve), at)
+
+
+def _spline(x, y, slope):
+    """Second derivatives of the cubic spline with the given first slope and a free far end."""
+    n = len(x)
+    h = np.diff(x)
+    d = np.diff(y) / h
+    lower, diagonal, upper, right = np.zeros(n), np.ones(n), np.zeros(n), np.zeros(n)
+    diagonal[0], upper[0], right[0] = 2 * h[0], h[0], 6 * (d[0] - slope)
+    lower[1:-1], diagonal[1:-1], upper[1:-1] = h[:-1], 2 * (h[:-1] + h[1:]), h[1:]
+    right[1:-1] = 6 * np.diff(d)
+    for k in range(1, n):
+        factor = lower[k] / diagonal[k - 1]
+        diagonal[k] -= factor * upper[k - 1]
+        right[k] -= factor * right[k - 1]
+    second = np.zeros(n)
+    second[-1] = right[-1] / diagonal[-1]
+    for k in range(n - 2, -1, -1):
+        second[k] = (right[k] - upper[k] * second[k + 1]) / diagonal[k]
+    return second
+
+
+def _spline_at(x, y, second, at):
+    k = np.clip(np.searchsorted(x, at) - 1, 0, len(x) - 2)
+    h = x[k + 1] - x[k]
+    left, right = x[k + 1] - at, at - x[k]
+    return (second[k] * left ** 3 + second[k + 1] * right ** 3) / (6 * h) \
+        + (y[k] / h - second[k] * h / 6) * left + (y[k + 1] / h - second[k + 1] * h / 6) * right
+
+
+class _Curve:
+    """A record flat up to a sharp turn-on and smooth above it, as a fine polyline: the floor's
+    samples, the turn-on, and a spline through the samples above it. A record dense enough to
+    show the turn-on's own shape is taken as it is."""
+
+    def __init__(self, x, y, as_sampled=False, fine=FINE_V):
+        first, knee, slope = turn_on(x, y)
+        self.knee = knee
+        if as_sampled:
+            self.x, self.y = x, y
+            return
+        nodes_x = np.concatenate([[knee], x[first:]])
+        nodes_y = np.concatenate([[y[0]], y[first:]])
+        second = _spline(nodes_x, nodes_y, slope)
+        count = max(2, int(np.ceil((nodes_x[-1] - knee) / fine)) + 1)
+        rise_x = np.linspace(knee, nodes_x[-1], count)
+        floor = x[:first] < knee
+        self.x = np.concatenate([x[:first][floor], rise_x])
+        self.y = np.concatenate([y[:first][floor], _spline_at(nodes_x, nodes_y, second, rise_x)])
+
+    def at(self, where):
+        return np.interp(where, self.x, self.y)
+
+    def part(self, start, end):
+        inside = slice(np.searchsorted(self.x, start, "right"), np.searchsorted(self.x, end, "left"))
+        return (np.concatenate([[start], self.x[inside], [end]]),
+                np.concatenate([[self.at(start)], self.y[inside], [self.at(end)]]))
+
+    def error(self, start, end):
+        return chebyshev_error(*self.part(start, end))
+
+
+def _reach(curve, start, tolerance, hint):
+    """The farthest end from start whose window keeps the tolerance, and its span."""
+    top = curve.x[-1]
+    if curve.error(start, top) <= tolerance:
+        end = top
+    else:
+        # vertices: gallop from the hint, then halve; then halve inside the last segment
+        vertices = curve.x
+        good = int(np.searchsorted(vertices, start, "right")) - 1
+        bad = len(vertices) - 1
+        guess = min(max(int(np.searchsorted(vertices, hint)), good + 1), bad)
+        step = 1
+        while guess < bad and curve.error(start, vertices[guess]) <= tolerance:
+            good = guess
+            guess = min(guess + step, bad)
+            step *= 2
+        if guess < bad:
+            bad = guess
+        while bad - good > 1:
+            middle = (good + bad) // 2
+            if curve.error(start, vertices[middle]) <= tolerance:
+                good = middle
+            else:
+                bad = middle
+        low, high = max(vertices[good], start), vertices[bad]
+        while high - low > EDGE_V:
+            middle = 0.5 * (low + high)
+            if curve.error(start, middle) <= tolerance:
+                low = middle
+            else:
+                high = middle
+        end = low
+    _, values = curve.part(start, end)
+    return Range(float(values.max() - values.min()), float(start), float(end),
+                 float(values.min()), float(values.max()))
+
+
+def resolved(x, y, tolerance, as_sampled=False):
+    """Widest window of a record within the tolerance of a straight line, with its ends placed
+    between the samples, for a record that is flat up to a sharp turn-on and smooth above it.
+
+    A window that starts well down the floor holds more error and no more span than one that
+    starts at the turn-on, so starts are tried from just below the turn-on up, at steps of at
+    least COARSE_V until no window could beat the best, then on finer steps around the best."""
+    x, y = record.columns(x, y, 7)
+    if tolerance <= 0:
+        raise ValueError("the tolerance must be positive")
+    curve = _Curve(x, y, as_sampled)
+    step = max(float(np.median(np.diff(x))), COARSE_V)
+    rise = curve.y.max()
+    best = _reach(curve, curve.knee, tolerance, curve.knee)
+    tried = {curve.knee}
+
+    def attempt(start):
+        nonlocal best
+        tried.add(start)
+        found = _reach(curve, start, tolerance, best.end)
+        # a start further down the floor only ties
+        if found.span > best.span + SAME_DB:
+            best = found
+
+    for start in curve.knee + step * np.arange(-1, len(x)):
+        if start >= curve.x[-1] or rise - curve.at(start) <= best.span:
+            break
+        if start >= curve.x[0]:
+            attempt(start)
+    while step > START_V:
+        step /= 4
+        for start in best.start + step * np.arange(-4, 5):
+            if curve.x[0] <= start < curve.x[-1] and start not in tried:
+                attempt(start)
+    return best
+
+
+def resolved_exponential(x, current, tolerance_db, as_sampled=False):
+    """Widest window of a current within tolerance_db of an exponential in x, ends between samples."""
+    current = np.asarray(current, float)
+    if np.any(current <= 0):
+        raise ValueError("an exponential window needs a current that is positive everywhere")
+    return resolved(x, 20 * np.log10(current), tolerance_db, as_sampled)

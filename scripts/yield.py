@@ -178,7 +178,8 @@ def figures(path, stage):
         cell = gain_cell(entry[kind]["gain_cell"])
         vc = converter.vc[::2]
         span = window.widest(vc, model.gain_db(converter, cell, stage, vc), model.LAW_DB)
-        found[kind] = {"range_db": window.exponential(converter.vc, converter.iexp, trim.TOLERANCE_DB).span,
+        found[kind] = {"range_db": window.resolved_exponential(converter.vc, converter.iexp,
+                                                               trim.TOLERANCE_DB).span,
                        "span_db": span.span, "low_db": span.low}
     return found
 

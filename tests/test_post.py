@@ -15,10 +15,12 @@ def write(folder, name, rows):
 
 
 def test_converter_range_and_vy(tmp_path):
+    # a floor, then an exponential from a turn-on between samples at 1.005 V
     vc = np.linspace(0, 3, 301)
-    write(tmp_path, "converter.dat", [vc, 1e-6 * np.exp(2 * vc), 0.7 + 0.004 * vc])
+    write(tmp_path, "converter.dat", [vc, 1e-6 * np.exp(2 * np.clip(vc - 1.005, 0, None)), 0.7 + 0.004 * vc])
     figures = dict(post.converter(tmp_path))
-    assert figures["range_db"] == pytest.approx(20 * np.log10(np.exp(6)))
+    assert figures["range_db"] == pytest.approx(20 * np.log10(np.exp(2 * 1.995)), abs=0.01)
+    assert (figures["range_start_v"], figures["range_end_v"]) == (pytest.approx(1.005, abs=1e-3), 3)
     assert figures["vy_move_mv"] == pytest.approx(12)
 
 

@@ -94,12 +94,25 @@ def corner(tmp_path, monkeypatch, header="* tt\n.temp 27\n", cells="* The cells 
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
 
 
-def fake_search_run(calls, slope):
-    # code k: an exponential of slope 'slope' up to vc = (k + 1) / 16, flat above, so higher codes reach further
+def known_window_code(code):
+    """A converter curve whose 0.5 dB window is known: a floor, then from a sharp turn-on at
+    1.5 V a rise of 24 dB/V that bends down by c u^2, whose window is [1.5, 1.5 + w] with
+    w = 2 / sqrt(c) and a span of 24 w - 4 dB; code 9 spans 20 dB, the others less."""
+    span = 20 - 0.1 * abs(code - 9)
+    width = (span + 4) / 24
+    return span, 4 / width ** 2
+
+
+def fake_search_run(calls):
     def run(text, folder, name):
         calls.append(folder)
-        vc = np.linspace(0, 1, 21)
-        rows = [(x, 1e-6 * np.exp(slope * min(x, (k + 1) / 16))) for k in range(trim.CODES) for x in vc]
+        step = re.search(r"dc vvc 1 3.3 (\S+)", text)[1]
+        vc = np.arange(1, 3.3 + 1e-9, float(step))
+        rows = []
+        for code in range(trim.CODES):
+            bend = known_window_code(code)[1]
+            rise = np.clip(vc - 1.5, 0, None)
+            rows += zip(vc, 1e-6 * 10 ** ((24 * rise - bend * rise ** 2) / 20))
         np.savetxt(Path(folder, "search.dat"), rows)
         return ""
     return run
@@ -108,13 +121,33 @@ def fake_search_run(calls, slope):
 def test_search_picks_the_widest_exponential_and_runs_every_time(tmp_path, monkeypatch):
     corner(tmp_path, monkeypatch)
     calls = []
-    monkeypatch.setattr(spice, "run", fake_search_run(calls, 3.0))
+    monkeypatch.setattr(spice, "compose", lambda title, body: "\n".join(body))
+    monkeypatch.setattr(spice, "run", fake_search_run(calls))
     ranges = trim.search(tmp_path)
-    assert trim.best(ranges) == 15
-    assert ranges[15] == pytest.approx(20 * np.log10(np.exp(3.0)), abs=0.1)
-    assert 0 < ranges[0] < 3
+    assert trim.best(ranges) == 9
+    for code in (0, 9, 15):
+        assert ranges[code] == pytest.approx(known_window_code(code)[0], abs=0.01)
     assert trim.search(tmp_path) == ranges
     assert calls == [tmp_path, tmp_path]
+
+
+def test_search_on_a_finer_grid_takes_the_samples_as_they_are(tmp_path, monkeypatch):
+    corner(tmp_path, monkeypatch)
+    ran = []
+    monkeypatch.setattr(spice, "compose", lambda title, body: "\n".join(body))
+    monkeypatch.setattr(spice, "run", lambda text, folder, name: ran.append((text, name)) or
+                        fake_search_run([])(text, folder, name))
+    ranges = trim.search(tmp_path, step=0.005)
+    assert "dc vvc 1 3.3 0.005" in ran[0][0] and ran[0][1] == "search_grid"
+    assert trim.best(ranges) == 9
+    assert ranges[9] == pytest.approx(20, abs=0.01)
+
+
+def test_search_deck_must_sweep_vc_once():
+    assert trim.with_step(["  dc vvc 1 3.3 0.04"], 0.001) == ["  dc vvc 1 3.3 0.001"]
+    for body in ([], ["dc vvc 1 3.3 0.04", "dc vvc 0 1 0.01"]):
+        with pytest.raises(spice.SimulationError):
+            trim.with_step(body, 0.001)
 
 
 def test_best_takes_the_widest_in_either_order():
@@ -129,6 +162,12 @@ def test_garbled_or_short_search_fails(tmp_path, monkeypatch):
         monkeypatch.setattr(spice, "run", lambda *a, text=text: Path(tmp_path, "search.dat").write_text(text))
         with pytest.raises(spice.SimulationError):
             trim.search(tmp_path)
+
+    # sixteen sweeps that stop two samples after the turn-on
+    short = "".join(f"{v} {1e-6 * (1 + max(v - 1.5, 0))}\n" for _ in range(16) for v in (1.42, 1.46, 1.5, 1.54, 1.58))
+    monkeypatch.setattr(spice, "run", lambda *a: Path(tmp_path, "search.dat").write_text(short))
+    with pytest.raises(ValueError):
+        trim.search(tmp_path)
     monkeypatch.setattr(spice, "run", lambda *a: "")
     with pytest.raises((spice.SimulationError, OSError)):
         trim.search(tmp_path)

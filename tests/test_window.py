@@ -76,3 +76,79 @@ def test_bad_records_are_refused(x, y):
 def test_current_that_is_not_positive_is_refused():
     with pytest.raises(ValueError):
         window.exponential([0, 1, 2], [1e-6, 0, 2e-6], 0.5)
+
+
+@pytest.mark.parametrize("seed", [1, 2])
+def test_exchange_method_matches_the_hull(seed):
+    rng = np.random.default_rng(seed)
+    for count in (3, 4, 7, 40, 300):
+        x = np.sort(rng.uniform(0, 1, count))
+        y = rng.normal(size=count) + 30 * x
+        assert window.chebyshev_error(x, y) == pytest.approx(window.minimax_error(x, y), rel=1e-9)
+    assert window.chebyshev_error([0, 1, 2], [0, 1, 0]) == pytest.approx(0.5)
+
+
+def converter_db(vc, turn_on=1.5, slope=24.0, bend=4.0):
+    """Floor up to a sharp turn-on, then a rise that bends down: the 0.5 dB window is
+    [turn_on, turn_on + 2 / sqrt(bend)], with a span of slope w - 4 dB."""
+    rise = np.clip(np.asarray(vc) - turn_on, 0, None)
+    return -100 + slope * rise - bend * rise ** 2
+
+
+def grid(offset, step=0.04):
+    return np.arange(1 + offset * step, 3.3, step)
+
+
+@pytest.mark.parametrize("offset", [0, 0.25, 0.5, 0.75])
+def test_known_window_on_offset_grids(offset):
+    vc = grid(offset)
+    found = window.resolved(vc, converter_db(vc), 0.5)
+    assert found.span == pytest.approx(20, abs=0.01)
+    assert (found.start, found.end) == (pytest.approx(1.5, abs=1e-3), pytest.approx(2.5, abs=1e-3))
+    assert (found.low, found.high) == (pytest.approx(-100, abs=0.01), pytest.approx(-80, abs=0.01))
+
+
+@pytest.mark.parametrize("offset", [0, 0.25, 0.5, 0.75])
+@pytest.mark.parametrize("order", [1, -1])
+def test_ranges_0_02_db_apart_are_ranked_on_every_grid(offset, order):
+    # 24 w - 4 = 20.02 dB gives w = 1.000833
+    bends = [4.0, 4 / 1.000833 ** 2][::order]
+    vc = grid(offset)
+    spans = [window.resolved(vc, converter_db(vc, bend=bend), 0.5).span for bend in bends]
+    assert spans[1] - spans[0] == pytest.approx(0.02 * order, abs=0.005)
+
+
+def expansion_current(vc, turn_on=1.5, k=0.8, a=3.0):
+    """k + u + u^2 / 2 with u = a (vc - turn_on) above the turn-on, k below it."""
+    u = a * np.clip(np.asarray(vc) - turn_on, 0, None)
+    return 1e-6 * (k + u + u ** 2 / 2)
+
+
+@pytest.mark.parametrize("offset", [0, 0.25, 0.5, 0.75])
+def test_expansion_window_on_a_coarse_grid_matches_a_fine_one(offset):
+    fine = np.arange(1, 3.3, 0.001)
+    reference = window.resolved_exponential(fine, expansion_current(fine), 0.5, as_sampled=True)
+    vc = grid(offset)
+    found = window.resolved_exponential(vc, expansion_current(vc), 0.5)
+    assert 10 < reference.span < 25
+    assert found.span == pytest.approx(reference.span, abs=0.01)
+
+
+@pytest.mark.parametrize("vc, level", [
+    (grid(0), converter_db(grid(0), turn_on=0.9)),
+    (grid(0), converter_db(grid(0), turn_on=1.03)),
+    (grid(0)[:16], converter_db(grid(0)[:16])),
+    (grid(0), np.where(grid(0) > 2, np.nan, converter_db(grid(0)))),
+    (grid(0)[::-1], converter_db(grid(0))),
+])
+def test_records_without_a_floor_or_a_rise_are_refused(vc, level):
+    with pytest.raises(ValueError):
+        window.resolved(vc, level, 0.5)
+
+
+def test_resolved_needs_a_positive_tolerance_and_current():
+    vc = grid(0)
+    with pytest.raises(ValueError):
+        window.resolved(vc, converter_db(vc), 0)
+    with pytest.raises(ValueError):
+        window.resolved_exponential(vc, np.where(vc > 3, -1e-6, 1e-6), 0.5)
