@@ -85,17 +85,29 @@ Pins
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of commit 1e3cfe3 (``.ci/run`` in a clean clone,
-1334 s on 8 cores), and the table is generated from that run's values by
-``scripts/characteristics.py``. Figures marked "extracted converter, schematic elsewhere"
-come from the whole circuit or a bench around the converter, with the converter
+Every figure below comes from the CI run of commit 075e0f6 (``.ci/run`` in a clean clone
+with an empty HOME, 1583 s on 8 cores), and the table is generated from that run's values
+by ``scripts/characteristics.py``. Figures marked "extracted converter, schematic
+elsewhere" come from the whole circuit or a bench around the converter, with the converter
 simulated from its extracted layout and every other block from its schematic with
 estimated wire loads. Figures marked schematic come from a block alone. Figures marked
-model come from the behavioural model. Min and max are taken over the row's corners or mismatch samples. Typ is the tt
-figure, or the median of the samples where a row runs on samples alone. Every row is met
-except the noise stretch row.
+model come from the behavioural model, and figures marked "routed netlist in Icarus" from
+the trim logic's routed netlist without delays. Min and max are taken over the row's
+corners or mismatch samples. Typ is the tt figure, or the median of the samples where a
+row runs on samples alone. The corners are tt (3.3 V, 27 C), slow_cold and slow_hot (ss,
+3.0 V, -40 and 85 C), fast_cold (ff, 3.6 V, -40 C) and slow_hot_high (ss, 3.6 V, 85 C).
+Every row is met except the noise stretch row.
 
 .. include:: characteristics.rst
+
+Supply power
+------------
+
+The specification holds the supply power to 6 mW at tt, where the trimmed part draws
+5.15 mW at the worse of minimum and maximum gain. The power rises with the trim code,
+because I_B and the steering tail follow I0, and with the supply. At code 15, maximum gain
+and 3.6 V the core draws 7.25 to 7.43 mW over the three processes at -40 and 85 C (own row
+power_top, at most 8 mW, same CI run). The chip's supply must be sized for that figure.
 
 Gain control
 ------------
@@ -155,21 +167,25 @@ the input through its fitted terms:
      - model (nV/rtHz)
      - transistors (nV/rtHz)
    * - tt
-     - 28.96
-     - 29.00
+     - 27.34
+     - 27.35
    * - slow_cold
-     - 30.70
-     - 30.72
+     - 27.10
+     - 27.10
    * - slow_hot
-     - 34.23
-     - 34.26
+     - 29.97
+     - 29.97
    * - fast_cold
-     - 25.83
-     - 25.88
+     - 22.77
+     - 22.77
+   * - slow_hot_high
+     - 30.13
+     - 30.13
 
-The model figures are from the model bench of the CI run. The transistor figure at tt is
-the noise bench of the same run, and the other three come from the noise bench run at
-those corners outside CI (``signoff sim signoff/rocvga.toml noise``).
+The model figures are from the model bench of the CI run of commit 075e0f6. The
+transistor figure at tt is the noise bench of the same run, and the other four come from
+the noise bench run at those corners outside CI on the same circuits (``signoff sim
+signoff/rocvga.toml noise --corner slow_cold,slow_hot,fast_cold,slow_hot_high --samples 0``).
 
 .. image:: curves/response.png
 
@@ -189,12 +205,15 @@ Rows not met
 ------------
 
 The stretch row on input-referred noise, 20 nV/rtHz or less at 10 MHz and maximum gain,
-is missed at 29.0 nV/rtHz at tt. One recorded attempt (Design notes, Noise) lowered it
-from 46.6 nV/rtHz. The row gates nothing.
+is missed at 27.3 nV/rtHz at tt, at the trimmed code 8. Four recorded attempts (Design
+notes, Noise) lowered it from 46.6 nV/rtHz. One of them met the row at 19.86 nV/rtHz by
+scaling the gain cell's currents by 1.72, at 5.76 mW at tt, and it was not kept, because the
+AGC mode needs the power. The row gates nothing.
 
-The trim logic's block, placed and routed by the stock flow, leaves 15 density and
-coverage rules of the kit's KLayout deck open over its 130 x 130 um area. They are met by
-the chip's fill, and they stand in signoff/pending.
+The trim logic's block, placed and routed by the stock flow, leaves 15 minimum density and
+coverage rules of the flow's deck (sg13g2_minimal.lydrc) open over its 130 x 130 um area.
+They are met by the chip's fill, and they stand in signoff/pending. Every other rule of
+that deck, the maximum density rules among them, counts in the flow's violations.
 
 Mismatch was simulated at tt only. The supply rejection (``make supply``) was run at tt
 and slow_cold only, and no row holds it.
@@ -203,7 +222,7 @@ Layout
 ------
 
 The converter core (evic and trim_dac) is drawn with the kit's PCells and simulated from
-its extraction in every bench. It is 16162 um2. The other blocks are simulated from their
+its extraction in every bench. It is 17232 um2. The other blocks are simulated from their
 schematics with estimated wire loads, and the trim logic from the stock flow's
 synthesised netlist on the kit's standard-cell models.
 

@@ -537,7 +537,10 @@ beside those of the first cut and of the first attempt:
 The rest is the quad and R_deg, whose parts fall only with the current of the whole gain
 cell. The stretch row is missed at 25.4 nV/rtHz at tt (``signoff sim signoff/rocvga.toml
 noise_devices noise --corner tt --samples 0`` on the kept design) after the three attempts
-above and the one before them, and it stands in signoff/pending. Meeting it takes the
+above and the one before them, and it stands in signoff/pending. The converter's later
+repairs (Converter) moved the code that the search picks at tt from 5 to 8. A higher code
+raises I0, I_B and I_T together at the same R_deg, so the quad's noise at the input grows
+as the square root of I0, and the CI run of commit 075e0f6 gives 27.3 nV/rtHz at code 8. Meeting it takes the
 scaled gain cell's 1.3 mW, which the power row cannot spare beside the AGC mode.
 
 Behavioural model

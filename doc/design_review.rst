@@ -76,8 +76,8 @@ beside the locked ones.
      - With vdd up and vddd below the NMOS threshold, every level shifter floats and the
        code is undefined until the reset code arrives.
      - minor
-     - Each level shifter powers up at its bit of code 8, set by a 7 fF cmim from each
-       latch node to the supply or ground that its bit needs.
+     - Each level shifter powers up at its bit of code 8. The first cut set the state by a
+       7 fF cmim from each latch node alone, which failed on slow ramps (row 23).
      - own rows level_shift_powerup (every corner, and 10 mismatch samples at tt) and
        powerup_code (the startup bench of rocvga, vddd ramped 1 us after vdd is up, code 8 held
        from the ramp until the first load).
@@ -232,3 +232,103 @@ were outside the review and are covered by the runs named below.
      - None needed. With the low-pass of finding 20 the loop adds 1.8 nV/rtHz, with its
        current doubled.
      - ``benches/noise_devices.sp`` at tt, outside CI (Design notes, Noise).
+
+Review of the built specification
+---------------------------------
+
+Once every row of the specification was met, the whole tree was read again, a clean
+clone's CI was rerun with an empty HOME, the logic and its flow were run beyond their
+benches, and the analog core was checked for saturation margins at the corners. Rows 23 to
+30 came from that review. The fixes were checked in the CI run named in the README's
+results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The level shifters' power-up state rested on C dV/dt alone. A 10 ms vdd ramp couples
+       about 2 pA through each 7 fF cmim, below the latch's leakage and mismatch at ff and
+       85 C, and 12 fixed seeds there with a 10 ms ramp put one seed's bit 2 at the wrong
+       level. The bench ramped vdd only over 10 us and 1 us.
+     - serious
+     - Each latch node has a leaker, an hv PMOS held off by its gate at vdd, to the start
+       pin of the level that the node takes, so leakage sets the state on slow ramps. The
+       cmim stay for fast ramps. Both start levels use the same cell (Design notes, Power-up
+       state lost on slow vdd ramps).
+     - power-up bench with ramps of 1 us, 10 us, 1 ms and 10 ms at both start levels:
+       own rows level_shift_powerup (every corner), level_shift_powerup_mismatch (10 seeds
+       at tt) and level_shift_powerup_hot (30 seeds at ff, 3.6 V, 85 C), all without an
+       error. The former cell missed level_shift_powerup_hot with 2 of 480 shifters wrong.
+   * - 24
+     - The flow's density filter dropped every rule whose description named density or
+       coverage, the maximum-density rules among them, so an over-dense block would pass.
+       The pending row named another deck than the one that the flow runs.
+     - moderate
+     - The minimum-density and minimum-coverage rules are listed by name in
+       ``rocvga/logic.py``. The deck joins the minimum and maximum rule of a layer in one
+       category, so a marker of such a category stays open only where the block's
+       measured density lies below the rule's range. Every other marker counts.
+     - unit tests with a maximum-density marker, which counts, and a minimum-density
+       marker, which does not. Locked row flow_violations, 0. The pending row flow_density
+       names the flow's deck and the rules that stay open.
+   * - 25
+     - The reset test ran on the RTL only and was X-optimistic. A mutant that removes the
+       reset of the load synchroniser passed it.
+     - moderate
+     - The flow bench runs the self-checking bench and the reset test in Icarus on the
+       routed netlist, with the kit's cell Verilog stripped of its specify blocks and its
+       delayed nets tied to their inputs. The reset test also releases reset with load
+       held high after an unknown load, without which the gate-level run let the mutant
+       through as well.
+     - own rows logic_gate_bench and logic_gate_reset, 0 each. The fault
+       trim_reg_load_sync_no_reset is caught by logic_gate_reset (42 unknown outputs in a
+       patched copy, where the RTL reset test gave 0).
+   * - 26
+     - The function bench placed its eight vc steps between the small-signal -0.5 and
+       +15.5 dB points, so its span was about 16 dB by construction.
+     - minor
+     - The bench also steps vc to 1.5, 2.25 and 3 V, below, inside and above the gain
+       window at every corner.
+     - own rows function_low (at most 0 dB) and function_high (at least 15 dB) from the
+       transient at tt.
+   * - 27
+     - The converter's shunt device (w 1 um, l 8 um) left saturation when hot, by up to
+       0.46 V at tt, 3.6 V, 85 C and code 15, and M1 and the steering tail had thin
+       margins.
+     - minor
+     - xnshunt is 1.6/4 um, which keeps it and xnfollow saturated at both ends of vc, and
+       the drain mirror is wider so that M1 stays saturated with its gate at vdd. A
+       50 kohm lead resistor under the follower's capacitor restores its margin.
+     - own row converter_saturation (least vds - vdsat of the converter's current sources
+       and the steering tail at codes 0 and 15 and vc at 0 and vdd, at least 0 V, every
+       corner), and the loop bench at every corner and crossing (Recorded runs).
+   * - 28
+     - The yield record computed each part's gain law with one nominal gain cell at
+       code 5.
+     - minor
+     - Each part's own gain cell is run between ideal sources at the I0 of the code that it
+       is evaluated at.
+     - ``make yield`` (Yield).
+   * - 29
+     - At 3.6 V, code 15 and maximum gain the core draws 7.4 mW (ff, -40 C) and 7.3 mW
+       (tt, 85 C), above the 6 mW that the specification sets at typical only.
+     - minor
+     - The power at code 15 and 3.6 V is printed for every process at both ends of
+       temperature, and the datasheet states it beside the 6 mW row.
+     - own row power_top (at most 8 mW).
+   * - 30
+     - The converter's clamp loop kept 26.3 degrees at ss, 3.6 V, 85 C, code 15 and vc at
+       the supply. No corner and no recorded crossing held that case.
+     - serious
+     - The clamp's Miller capacitor hangs on a source follower of M1's gate, so it no longer
+       feeds the comparator's output forward past the barely conducting pull-down, which
+       set a right-half-plane zero at the onset of the clamp. The locked limits gained the
+       corner slow_hot_high (ss, 3.6 V, 85 C, worst-case passives).
+     - own row pm_converter at the five corners. ``make crossings`` runs the loop bench at
+       every process at both ends of supply and temperature (Recorded runs).
