@@ -66,9 +66,20 @@ crossings:
 .PHONY: curves
 CURVES_RUN ?= build/signoff/rocvga/spec
 CURVES_NAME ?= the sign-off run in $(CURVES_RUN)
+SEARCH_NAME ?= make search_grid
 curves:
 	signoff sim signoff/rocvga.toml response noise_spectrum --corner tt --samples 0 --out build/curves
-	PYTHONPATH=. $(PYTHON) scripts/curves.py --run $(CURVES_RUN) --curves build/curves/spec --name "$(CURVES_NAME)"
+	PYTHONPATH=. $(PYTHON) scripts/curves.py --run $(CURVES_RUN) --curves build/curves/spec --name "$(CURVES_NAME)" \
+	  --search build/records/search/spec/values.csv --search-name "$(SEARCH_NAME)"
+
+# trim search against a 1 mV sweep at every code, at each corner (SEARCH_CORNERS=tt narrows it)
+.PHONY: search_grid
+SEARCH_RUN = make search_grid$(if $(SEARCH_CORNERS), SEARCH_CORNERS=$(SEARCH_CORNERS))
+search_grid: layout
+	$(PYTHON) scripts/records.py search-prepare --corners "$(SEARCH_CORNERS)"
+	-signoff sim build/records/search.toml search_grid --corner $$(cat build/records/search.corners) --samples 0 \
+	  -j $(RECORD_JOBS) --out build/records/search 2>&1 | tee build/records/search.log
+	$(PYTHON) scripts/records.py search-write --command "$(SEARCH_RUN)"
 
 # converter trim and model gain law over fixed mismatch seeds, outside CI; resumable from build/yield
 .PHONY: yield

@@ -1,10 +1,10 @@
 Recorded runs
 =============
 
-Two runs are too long for CI and are made once, by a make target each, when the circuits
+Three runs are too long for CI and are made once, by a make target each, when the circuits
 have settled. Each target builds a scratch configuration in ``build/records``, runs
 ``signoff sim`` on it and writes its section of this file from the run's tables, failures
-included. Both sections are generated, so a change belongs in ``scripts/records.py``.
+included. The sections are generated, so a change belongs in ``scripts/records.py``.
 
 Gain over the trim codes
 ------------------------
@@ -1746,3 +1746,251 @@ Loop with the least margin of each kind:
      - min, 85.3 at 0.0426 MHz
      - follow_code0_max, 65.7 at 1.4 MHz
      - none
+
+Trim search on a fine grid
+--------------------------
+
+The trim search sweeps vc from 1 V to the supply in 40 mV steps at each code and places
+the ends of each code's 0.5 dB window between the steps, on a spline above the converter's
+turn-on (``rocvga/window.py``). Here the same deck is also swept in 1 mV steps, and each
+code's window is taken on those samples as they are, so that the search's pick can be held
+against the best code of the fine grid. Every part is searched at 27 C and 3.3 V with its
+corner's process and passives, so slow_cold, slow_hot and slow_hot_high run the same
+search.
+
+Made by ``make search_grid``, which ran tt, slow_cold, slow_hot, fast_cold, slow_hot_high.
+
+The search's pick against the fine grid's best (dB; the shortfall is held to 0.01 dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - search's pick
+     - its range
+     - fine grid's best
+     - its range
+     - shortfall
+   * - tt
+     - 5
+     - 19.640
+     - 5
+     - 19.640
+     - 0.000
+   * - slow_cold
+     - 5
+     - 19.468
+     - 5
+     - 19.468
+     - 0.000
+   * - slow_hot
+     - 5
+     - 19.468
+     - 5
+     - 19.468
+     - 0.000
+   * - fast_cold
+     - 6
+     - 19.836
+     - 6
+     - 19.836
+     - 0.000
+   * - slow_hot_high
+     - 5
+     - 19.468
+     - 5
+     - 19.468
+     - 0.000
+
+Range within 0.5 dB at every code, from the search and from the fine grid (dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - tt, search
+     - tt, grid
+     - slow_cold, search
+     - slow_cold, grid
+     - slow_hot, search
+     - slow_hot, grid
+     - fast_cold, search
+     - fast_cold, grid
+     - slow_hot_high, search
+     - slow_hot_high, grid
+   * - 0
+     - 19.088
+     - 19.088
+     - 18.943
+     - 18.944
+     - 18.943
+     - 18.944
+     - 19.243
+     - 19.244
+     - 18.943
+     - 18.944
+   * - 1
+     - 19.351
+     - 19.353
+     - 19.203
+     - 19.205
+     - 19.203
+     - 19.205
+     - 19.516
+     - 19.515
+     - 19.203
+     - 19.205
+   * - 2
+     - 19.498
+     - 19.501
+     - 19.346
+     - 19.348
+     - 19.346
+     - 19.348
+     - 19.670
+     - 19.671
+     - 19.346
+     - 19.348
+   * - 3
+     - 19.583
+     - 19.584
+     - 19.422
+     - 19.424
+     - 19.422
+     - 19.424
+     - 19.759
+     - 19.761
+     - 19.422
+     - 19.424
+   * - 4
+     - 19.625
+     - 19.625
+     - 19.460
+     - 19.459
+     - 19.460
+     - 19.459
+     - 19.807
+     - 19.809
+     - 19.460
+     - 19.459
+   * - 5
+     - 19.639
+     - 19.640
+     - 19.468
+     - 19.468
+     - 19.468
+     - 19.468
+     - 19.830
+     - 19.832
+     - 19.468
+     - 19.468
+   * - 6
+     - 19.636
+     - 19.637
+     - 19.458
+     - 19.459
+     - 19.458
+     - 19.459
+     - 19.833
+     - 19.836
+     - 19.458
+     - 19.459
+   * - 7
+     - 19.622
+     - 19.621
+     - 19.435
+     - 19.437
+     - 19.435
+     - 19.437
+     - 19.829
+     - 19.828
+     - 19.435
+     - 19.437
+   * - 8
+     - 19.597
+     - 19.597
+     - 19.407
+     - 19.407
+     - 19.407
+     - 19.407
+     - 19.811
+     - 19.811
+     - 19.407
+     - 19.407
+   * - 9
+     - 19.565
+     - 19.566
+     - 19.369
+     - 19.369
+     - 19.369
+     - 19.369
+     - 19.787
+     - 19.788
+     - 19.369
+     - 19.369
+   * - 10
+     - 19.529
+     - 19.530
+     - 19.326
+     - 19.327
+     - 19.326
+     - 19.327
+     - 19.758
+     - 19.760
+     - 19.326
+     - 19.327
+   * - 11
+     - 19.489
+     - 19.491
+     - 19.279
+     - 19.281
+     - 19.279
+     - 19.281
+     - 19.726
+     - 19.728
+     - 19.279
+     - 19.281
+   * - 12
+     - 19.449
+     - 19.449
+     - 19.230
+     - 19.232
+     - 19.230
+     - 19.232
+     - 19.693
+     - 19.693
+     - 19.230
+     - 19.232
+   * - 13
+     - 19.404
+     - 19.404
+     - 19.180
+     - 19.180
+     - 19.180
+     - 19.180
+     - 19.655
+     - 19.657
+     - 19.180
+     - 19.180
+   * - 14
+     - 19.357
+     - 19.358
+     - 19.126
+     - 19.126
+     - 19.126
+     - 19.126
+     - 19.617
+     - 19.618
+     - 19.126
+     - 19.126
+   * - 15
+     - 19.309
+     - 19.311
+     - 19.069
+     - 19.070
+     - 19.069
+     - 19.070
+     - 19.577
+     - 19.578
+     - 19.069
+     - 19.070

@@ -253,6 +253,26 @@ Trim search shared between benches
    cache was removed, and every bench runs its own search again (about 25 s of one core at
    each corner and sample).
 
+Trim search picked its code by the vc grid
+   The search swept vc in 10 mV steps, about 0.18 dB of the law, and each window's ends
+   fell on grid points. The range is smooth in the code and broad at its top (on a 1 mV
+   grid at tt, codes 4 to 8 lie within 0.05 dB of each other), so the snapping chose the
+   code: 8 at tt and 7 at the slow corners, where the fine grid's best is 5. Because I_B
+   is 25 I0, the code also sets the core's current, 4.51 mW at code 5 against 5.15 mW at
+   code 8 at tt. The current is flat below the converter's turn-on, turns on within 2 to
+   3 mV, and is smooth above it, so the search now sweeps vc from 1 V in 40 mV steps,
+   places the turn-on where the cubic through the first four samples above the floor meets
+   the floor, carries the curve above it on a spline, and finds each window's ends by
+   bisection on that curve to 10 uV (``window.resolved``). Against 1 mV sweeps of the same
+   deck taken as they are, each code's range comes out within 0.006 dB at tt, ss and ff on
+   grids offset by eighths of a step, and the search picks the fine grid's best code at all
+   five corners (Recorded runs, Trim search on a fine grid). The minimax fit of each
+   window is found by the exchange method on three reference points, because the former
+   hull loop was too slow for the many windows that the bisection tries. In three runs of
+   both searches one after the other at tt (``signoff sim`` of a scratch configuration with
+   the search of commit 075e0f6 and the new one as two command benches, one job), the new
+   search took 8.3, 8.6 and 8.8 s against 18.8, 19.2 and 20.1 s.
+
 Resistor bodies on the outputs
    The first feedback cell had no substrate pin and tied each rppd body to its output. The
    cell now has a vss pin, and the bodies sit on the substrate as drawn silicon would.

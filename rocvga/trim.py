@@ -44,6 +44,17 @@ def best(ranges):
     return int(np.argmax(ranges))
 
 
+def against_grid(folder, deck, step):
+    """Each code's range from the search and from a sweep on a fine grid, and how far the
+    search's pick falls short of the fine grid's best."""
+    found = search(folder, deck)
+    fine = search(folder, deck, step)
+    pick, top = best(found), best(fine)
+    figures = [(f"search_c{code}_db", value) for code, value in enumerate(found)]
+    figures += [(f"grid_c{code}_db", value) for code, value in enumerate(fine)]
+    return figures + [("trim_code", pick), ("grid_code", top), ("shortfall_db", fine[top] - fine[pick])]
+
+
 def with_code(body, code):
     """The deck's lines with its trim_code parameter set; a deck without one is refused."""
     pattern = re.compile(r"^\s*\.param\s+trim_code\s*=\s*\S+\s*$", re.I)
@@ -84,14 +95,22 @@ def main(argv=None):
     parser.add_argument("--search", type=Path, default=SEARCH, help="search deck in place of the converter's own")
     parser.add_argument("--code", type=int, choices=range(CODES), metavar="N",
                         help="run the deck at code N and skip the search")
+    parser.add_argument("--grid", type=float, metavar="STEP",
+                        help="also sweep vc in STEP volts and print each code's range there beside the search's")
     arguments = parser.parse_args(argv)
     if (arguments.post or arguments.split) and not arguments.deck:
         parser.error("--post and --split need a deck")
     if arguments.code is not None and not arguments.deck:
         parser.error("--code needs a deck")
+    if arguments.grid is not None and (arguments.deck or not 0 < arguments.grid < 0.04):
+        parser.error("--grid takes a step below the search's 40 mV and no deck")
 
     try:
         folder = Path(spice.setting("SIGNOFF_DIR"))
+        if arguments.grid is not None:
+            for name, value in against_grid(folder, arguments.search, arguments.grid):
+                print(f"{name} = {value:.6g}")
+            return 0
         if arguments.code is None:
             ranges = search(folder, arguments.search)
             code = best(ranges)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Scratch configurations for the two runs recorded outside CI, and their tables in doc/crossings.rst."""
+"""Scratch configurations for the runs recorded outside CI, and their tables in doc/crossings.rst."""
 
 import argparse
 import csv
@@ -161,11 +161,11 @@ def one_value(values, row, where):
 
 TITLE = "Recorded runs"
 INTRODUCTION = """\
-Two runs are too long for CI and are made once, by a make target each, when the circuits
+Three runs are too long for CI and are made once, by a make target each, when the circuits
 have settled. Each target builds a scratch configuration in ``build/records``, runs
 ``signoff sim`` on it and writes its section of this file from the run's tables, failures
-included. Both sections are generated, so a change belongs in ``scripts/records.py``."""
-SECTIONS = ["Gain over the trim codes", "Crossings of the ranges"]
+included. The sections are generated, so a change belongs in ``scripts/records.py``."""
+SECTIONS = ["Gain over the trim codes", "Crossings of the ranges", "Trim search on a fine grid"]
 
 
 def heading(text, mark):
@@ -587,13 +587,105 @@ def write_crossings(command):
     return missing
 
 
+# trim search against a fine grid
+
+SEARCH_BENCH = "search_grid"
+GRID_V = 0.001
+SHORTFALL_DB = 0.01
+
+
+def prepare_search(corners):
+    config = tomllib.loads(CONFIG.read_text())
+    limits = tomllib.loads(LIMITS.read_text())
+    known = [corner["name"] for corner in limits["corner"]]
+    corners = corners or known
+    if set(corners) - set(known):
+        raise RecordError(f"corners {sorted(set(corners) - set(known))} are not in {LIMITS}")
+    locked = {row["name"]: row for row in limits["spec"]}["converter_range"]
+    config["bench"].append({"name": SEARCH_BENCH, "command": f"python3 -m rocvga.trim --grid {GRID_V:g}",
+                            "cell": ["bias", "converter", "gain_cell"]})
+    for code in CODES:
+        for kind, where in (("search", "the search's 40 mV sweep"), ("grid", f"a {GRID_V * 1e3:g} mV sweep")):
+            config["spec"].append({"name": f"{kind}_c{code}", "figure": f"{SEARCH_BENCH}.{kind}_c{code}_db",
+                                   "min": locked["min"], "unit": "dB",
+                                   "about": f"converter range within 0.5 dB at code {code}, from {where}"})
+    config["spec"] += [
+        {"name": "search_pick", "figure": f"{SEARCH_BENCH}.trim_code", "min": 0, "max": 15,
+         "about": "code that the search picks"},
+        {"name": "grid_pick", "figure": f"{SEARCH_BENCH}.grid_code", "min": 0, "max": 15,
+         "about": "code with the widest range on the fine grid"},
+        {"name": "shortfall", "figure": f"{SEARCH_BENCH}.shortfall_db", "max": SHORTFALL_DB, "unit": "dB",
+         "about": "fine grid's best range less the fine grid's range at the search's pick"},
+    ]
+    RECORDS.mkdir(parents=True, exist_ok=True)
+    (RECORDS / "search/spec/values.csv").unlink(missing_ok=True)
+    (RECORDS / "search.toml").write_text(toml_text(config))
+    (RECORDS / "search.corners").write_text(",".join(corners) + "\n")
+    (RECORDS / "search.json").write_text(json.dumps({"corners": corners, "all_corners": known}, indent=1))
+
+
+def search_body(plan, values, command):
+    corners = plan["corners"]
+    figure = {(name, corner): one_value(values, name, corner) for corner in corners
+              for name in [f"{kind}_c{code}" for kind in ("search", "grid") for code in CODES]
+              + ["search_pick", "grid_pick", "shortfall"]}
+    missing = sorted({corner for (name, corner), value in figure.items() if value is None})
+    other = [corner for corner in plan.get("all_corners", corners) if corner not in corners]
+    text = [
+        paragraph("The trim search sweeps vc from 1 V to the supply in 40 mV steps at each code and "
+                  "places the ends of each code's 0.5 dB window between the steps, on a spline above "
+                  "the converter's turn-on (``rocvga/window.py``). Here the same deck is also swept in "
+                  f"{GRID_V * 1e3:g} mV steps, and each code's window is taken on those samples as they "
+                  "are, so that the search's pick can be held against the best code of the fine grid. "
+                  "Every part is searched at 27 C and 3.3 V with its corner's process and passives, so "
+                  "slow_cold, slow_hot and slow_hot_high run the same search."),
+        paragraph(f"Made by ``{command}``, which ran {', '.join(corners)}."
+                  + (f" Not run in this record: {', '.join(other)}." if other else "")
+                  + (f" {len(missing)} corners gave no figure: {', '.join(missing)}; their logs are in "
+                     "``build/records/search/spec``." if missing else "")),
+    ]
+
+    def cell(name, corner, form="{:.3f}"):
+        value = figure[name, corner]
+        return "no figure" if value is None else form.format(value)
+
+    summary = []
+    for corner in corners:
+        pick, top = figure["search_pick", corner], figure["grid_pick", corner]
+        summary.append([corner, cell("search_pick", corner, "{:.0f}"),
+                        cell(f"grid_c{int(pick)}", corner) if pick is not None else "no figure",
+                        cell("grid_pick", corner, "{:.0f}"),
+                        cell(f"grid_c{int(top)}", corner) if top is not None else "no figure",
+                        cell("shortfall", corner)])
+    text += [f"The search's pick against the fine grid's best (dB; the shortfall is held to "
+             f"{SHORTFALL_DB:g} dB):", "",
+             list_table(["corner", "search's pick", "its range", "fine grid's best", "its range", "shortfall"],
+                        summary)]
+    rows = [[str(code)] + [item for corner in corners
+                           for item in (cell(f"search_c{code}", corner), cell(f"grid_c{code}", corner))]
+            for code in CODES]
+    header = ["code"] + [f"{corner}, {kind}" for corner in corners for kind in ("search", "grid")]
+    text += ["Range within 0.5 dB at every code, from the search and from the fine grid (dB):", "",
+             list_table(header, rows)]
+    return "\n".join(text), missing
+
+
+def write_search(command):
+    plan = json.loads((RECORDS / "search.json").read_text())
+    values = read_values(RECORDS / "search/spec/values.csv")
+    body, missing = search_body(plan, values, command)
+    write_section(DOC, SECTIONS[2], body)
+    return missing
+
+
 def split(text, kind=str):
     return [kind(item) for item in re.split(r"[,\s]+", text.strip()) if item]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 scripts/records.py")
-    parser.add_argument("step", choices=["codes-prepare", "codes-write", "crossings-prepare", "crossings-write"])
+    parser.add_argument("step", choices=["codes-prepare", "codes-write", "crossings-prepare", "crossings-write",
+                                         "search-prepare", "search-write"])
     parser.add_argument("--codes", default="", help="codes to run, all 16 if empty")
     parser.add_argument("--corners", default="", help="corners or crossings to run, all if empty")
     parser.add_argument("--benches", default="", help="benches of the crossings, all if empty")
@@ -607,8 +699,11 @@ def main(argv=None):
             prepare_codes(sorted(set(codes)), split(arguments.corners))
         elif arguments.step == "crossings-prepare":
             prepare_crossings(split(arguments.corners), split(arguments.benches))
+        elif arguments.step == "search-prepare":
+            prepare_search(split(arguments.corners))
         else:
-            write = write_codes if arguments.step == "codes-write" else write_crossings
+            write = {"codes-write": write_codes, "crossings-write": write_crossings,
+                     "search-write": write_search}[arguments.step]
             missing = write(arguments.command or f"make {arguments.step.split('-')[0]}")
             if missing:
                 print(f"{len(missing)} entries have no figure; they are recorded as such in {DOC}", file=sys.stderr)

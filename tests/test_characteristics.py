@@ -64,3 +64,30 @@ def test_readme_without_markers_or_with_two_fails(tmp_path):
                  characteristics.README_END + characteristics.README_START):
         with pytest.raises(ValueError):
             characteristics.with_readme_table(text, values, "a run")
+
+
+def write_samples(spec, bench, samples):
+    for seed, text in samples.items():
+        folder = spec / bench / f"tt_sample_{seed}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+
+
+def test_trim_codes_count_the_seeds_and_give_the_power_at_each_code(tmp_path):
+    write_samples(tmp_path, "converter", {1: "trim_code = 5\n", 2: "trim_code = 6\n", 3: "trim_code = 5\n"})
+    write_samples(tmp_path, "power", {1: "trim_code = 6\npower_mw = 4.72\n", 2: "trim_code = 4\npower_mw = 4.3\n",
+                                      3: "trim_code = 6\npower_mw = 4.69\n"})
+    text = characteristics.trim_codes(tmp_path, "a run")
+    assert "   * - 4\n     - 0\n     - 1\n     - 4.300\n" in text
+    assert "   * - 5\n     - 2\n     - 0\n     - not run at this code\n" in text
+    assert "   * - 6\n     - 1\n     - 2\n     - 4.690 to 4.720\n" in text
+    assert "converter seeds of 3" in text and "power seeds of 3" in text
+
+
+def test_trim_codes_refuse_a_sample_without_its_figures(tmp_path):
+    write_samples(tmp_path, "converter", {1: "trim_code = 5\n"})
+    write_samples(tmp_path, "power", {1: "trim_code = 6\n"})
+    with pytest.raises(ValueError):
+        characteristics.trim_codes(tmp_path, "a run")
+    with pytest.raises(ValueError):
+        characteristics.trim_codes(tmp_path / "nothing", "a run")

@@ -12,22 +12,43 @@ curves = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(curves)
 
 
-@pytest.mark.parametrize("slope", [3.0, -3.0])
-def test_converter_error_is_the_ripple_on_an_exponential(slope):
+def test_converter_error_is_the_ripple_on_an_exponential():
+    # a floor to 0.2 V, then an exponential with a 0.2 dB ripple
     vc = np.linspace(0, 1, 201)
-    ripple_db = 0.2 * np.sin(2 * np.pi * 3 * vc)
-    current = 1e-6 * np.exp(slope * vc) * 10 ** (ripple_db / 20)
+    rise = np.clip(vc - 0.2, 0, None)
+    ripple_db = 0.2 * np.sin(2 * np.pi * 3 * rise)
+    current = 1e-6 * np.exp(3 * rise) * 10 ** (ripple_db / 20)
     window_vc, error = curves.converter_error(vc, current)
-    assert len(window_vc) == len(vc)
-    assert np.max(np.abs(error - ripple_db)) < 0.01
+    assert window_vc[0] == pytest.approx(0.2, abs=0.01) and window_vc[-1] == 1
+    assert np.max(np.abs(error - ripple_db[vc >= window_vc[0]])) < 0.02
 
 
 def test_converter_error_keeps_only_the_window():
     vc = np.linspace(0, 2, 201)
-    current = 1e-6 * np.exp(3 * np.minimum(vc, 1))
+    current = 1e-6 * np.exp(3 * np.clip(vc, 0.2, 1))
     window_vc, error = curves.converter_error(vc, current)
     assert window_vc[-1] == pytest.approx(1.0, abs=0.05)
     assert np.max(np.abs(error)) <= 0.5
+
+
+def search_values(corners):
+    return {(f"grid_c{code}", corner): [(19 + 0.1 * code * (1 if corner == "tt" else -1), "schematic")]
+            for code in range(16) for corner in corners}
+
+
+def test_trim_ranges_by_corner_and_code():
+    ranges = curves.trim_ranges(search_values(["tt", "slow_cold"]))
+    assert ranges["tt"][15] == pytest.approx(20.5) and ranges["slow_cold"][15] == pytest.approx(17.5)
+    assert ranges["tt"][0] == ranges["slow_cold"][0] == 19
+
+
+def test_trim_ranges_refuse_a_missing_code():
+    values = search_values(["tt"])
+    del values[("grid_c7", "tt")]
+    with pytest.raises(ValueError):
+        curves.trim_ranges(values)
+    with pytest.raises(ValueError):
+        curves.trim_ranges({})
 
 
 def test_a_missing_corner_fails(tmp_path):
@@ -50,4 +71,5 @@ def test_a_garbled_record_fails(tmp_path):
 
 def test_main_fails_on_an_empty_run(tmp_path):
     assert curves.main(["--run", str(tmp_path), "--curves", str(tmp_path), "--name", "nothing",
+                        "--search", str(tmp_path / "values.csv"), "--search-name", "nothing",
                         "--out", str(tmp_path / "out")]) == 1

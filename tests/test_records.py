@@ -250,3 +250,49 @@ def test_grid_needs_every_loop_row():
     config["spec"] = config["spec"][:1]
     with pytest.raises(records.RecordError, match="pm_converter_deg"):
         records.grid_body(records.loop_grid()[:1], {}, {}, config, limits)
+
+
+# the fine-grid search record
+
+def search_values(corner, pick, top, shortfall, skip=()):
+    values = {}
+    for code in range(16):
+        for kind, base in (("search", 19.0), ("grid", 19.05)):
+            if (kind, code) not in skip:
+                values[(f"{kind}_c{code}", corner)] = [(base + 0.01 * code, "schematic")]
+    values[("search_pick", corner)] = [(pick, "schematic")]
+    values[("grid_pick", corner)] = [(top, "schematic")]
+    values[("shortfall", corner)] = [(shortfall, "schematic")]
+    return values
+
+
+def test_search_record_holds_the_pick_against_the_grid():
+    values = {**search_values("tt", 5, 6, 0.01), **search_values("fast_cold", 6, 5, -0.01)}
+    body, missing = records.search_body({"corners": ["tt", "fast_cold"]}, values, "make search_grid")
+    assert missing == []
+    summary = body.split("the fine grid's best (dB")[1].split("Range within")[0]
+    assert "   * - tt\n     - 5\n     - 19.100\n     - 6\n     - 19.110\n     - 0.010\n" in summary
+    assert "   * - fast_cold\n     - 6\n     - 19.110\n     - 5\n     - 19.100\n     - -0.010\n" in summary
+    assert "   * - 15\n     - 19.150\n     - 19.200\n     - 19.150\n     - 19.200\n" in body
+    assert "Made by ``make search_grid``, which ran tt, fast_cold." in " ".join(body.split())
+
+
+def test_search_record_lists_a_corner_without_figures():
+    values = search_values("tt", 5, 5, 0.0, skip={("grid", 3)})
+    body, missing = records.search_body({"corners": ["tt"], "all_corners": ["tt", "slow_cold"]}, values, "make x")
+    assert missing == ["tt"]
+    assert "   * - 3\n     - 19.030\n     - no figure\n" in body
+    assert "Not run in this record: slow_cold." in " ".join(body.split())
+
+
+def test_search_prepare_adds_the_bench_and_its_rows(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(records, "RECORDS", tmp_path)
+    records.prepare_search(["tt"])
+    config = tomllib.loads((tmp_path / "search.toml").read_text())
+    bench = [b for b in config["bench"] if b["name"] == "search_grid"]
+    assert bench[0]["command"] == "python3 -m rocvga.trim --grid 0.001"
+    rows = {row["name"]: row for row in config["spec"]}
+    assert rows["shortfall"]["max"] == 0.01 and rows["grid_c15"]["figure"] == "search_grid.grid_c15_db"
+    with pytest.raises(records.RecordError):
+        records.prepare_search(["nokit_corner"])

@@ -171,3 +171,20 @@ def test_garbled_or_short_search_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", lambda *a: "")
     with pytest.raises((spice.SimulationError, OSError)):
         trim.search(tmp_path)
+
+
+def test_grid_record_prints_both_ranges_and_the_shortfall(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    coarse = [1.0] * 16
+    coarse[9] = 9.0
+    fine = [1.0] * 16
+    fine[9], fine[4] = 8.9, 9.3
+    monkeypatch.setattr(trim, "search", lambda folder, deck, step=None: fine if step else coarse)
+    assert trim.main(["--grid", "0.001"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert (printed["trim_code"], printed["grid_code"]) == ("9", "4")
+    assert float(printed["shortfall_db"]) == pytest.approx(0.4)
+    assert (printed["search_c9_db"], printed["grid_c9_db"]) == ("9", "8.9")
+    for argv in (["--grid", "0.05"], ["--grid", "0"], ["deck.sp", "--grid", "0.001"]):
+        with pytest.raises(SystemExit):
+            trim.main(argv)
