@@ -20,15 +20,14 @@ cloadp outp 0 0.3p
 cloadn outn 0 0.3p
 
 .control
-option maxstep = 5n
 let supply = @vsup[dc]
 let power_min_gain_mw = 0
 let power_max_gain_mw = 0
-tran 1n 4u
+tran 5n 4u
 meas tran drawn avg i(vsup) from=2u to=4u
 let const.power_min_gain_mw = -1e3 * const.supply * drawn
 alter vvc dc = const.supply
-tran 1n 4u
+tran 5n 4u
 meas tran drawn avg i(vsup) from=2u to=4u
 let const.power_max_gain_mw = -1e3 * const.supply * drawn
 setplot const

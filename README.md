@@ -183,6 +183,7 @@ failed only on rows listed in `signoff/pending`, with their reasons.
 | `make rules` | measures LU.b and the wide-metal spacing on that GDS with `layout/rules.py`, and fails on any violation |
 | `make test` | runs the unit tests, `make rules`, then `signoff run` on every configuration in `signoff/`; this is what CI runs |
 | `make codes` | runs the gain bench at all 16 trim codes at every corner, outside CI, and writes its section of `doc/crossings.rst` |
+| `make search_grid` | runs the trim search and a 1 mV sweep of the same deck at every code at the five corners, outside CI, and writes its section of `doc/crossings.rst` |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, and the loop bench at every process at both ends of supply and temperature, outside CI, and writes its sections of `doc/crossings.rst` |
 | `make supply`, `make noise_devices` | run `benches/supply.sp` (supply ripple into the output) or `benches/noise_devices.sp` (each device's part of the output noise) at `CORNER` (tt), outside CI |
 | `make logic` | runs the trim logic's self-checking testbench and reset test in Icarus |
@@ -205,9 +206,11 @@ with `--schematic`.
 Every bench of the core is a plain ngspice deck in `benches/`, run as a command bench
 through the trim search (`python3 -m rocvga.trim DECK`). The search runs the converter at
 all 16 codes in one ngspice run, at 27 C and 3.3 V with the corner's process and passives,
-fits each curve to an exponential with free scale and slope, and runs the deck at the code
-with the widest range within 0.5 dB. Every bench runs its own search, and no bench reads
-another's records. The windows, the loop margins, the sine fit of the
+with vc swept from 1 V in 40 mV steps. Each curve is carried on a spline above the
+converter's turn-on, its widest window within 0.5 dB of an exponential (free scale and
+slope) is found with its ends placed between the steps, and the deck is run at the code
+with the widest range. Every bench runs its own search, and no bench reads another's
+records. The windows, the loop margins, the sine fit of the
 function bench, the distortion and the saturation margins of the extracted converter's
 devices (`python3 -m rocvga.saturation`, which finds each schematic device's extracted
 fingers by their connections) are measured in `rocvga/`, which has its own tests in
