@@ -114,9 +114,8 @@ let s7 = steps[7]
 alter @vvc[pwl] = [ 0 $&s0 6u $&s0 6.01u $&s1 11u $&s1 11.01u $&s2 16u $&s2 16.01u $&s3 21u $&s3 21.01u $&s4 26u $&s4 26.01u $&s5 31u $&s5 31.01u $&s6 36u $&s6 36.01u $&s7 41u $&s7 41.01u 1.5 46u 1.5 46.01u 2.25 51u 2.25 51.01u 3 56u 3 ]
 alter vvc dc = s0
 
-option maxstep = 5n
 save outp outn inp inn xdut.code3 xdut.code2 xdut.code1 xdut.code0
-tran 2n 56u
+tran 2n 56u 0 10n
 
 * code at vdd levels after reset, and after the loads of 7, 8 and the trimmed code
 let expected = 0 * vector(16)
