@@ -51,9 +51,19 @@ let pitch = 0.1
 let points = 1 + floor(top / pitch)
 let sweep = vector(points) * pitch
 let law = vector(points)
+let measured = 0 * vector(points)
+let targets = vector(2)
+let targets[0] = -0.5
+let targets[1] = 15.5
 let ends = vector(2)
 let steps = vector(8)
-let k = 0
+let edge = 0
+let index = 0
+let t = 0
+let target = 0
+let low = 0
+let high = 0
+let middle = 0
 
 * coarse small-signal law of vga_core at the trimmed code, in a circuit of its
 * own, because the operating point cannot hold the register's state
@@ -67,31 +77,51 @@ alter vcode2 dc = level2
 alter vcode1 dc = level1
 alter vcode0 dc = level0
 save v(outp) v(outn) v(inp) v(inn)
-while const.k < points
-  let level = const.sweep[const.k]
+
+* both ends of the 0.1 V grid
+while const.edge < 2
+  let const.index = const.edge * (points - 1)
+  let level = const.sweep[const.index]
   alter vvc dc = level
   ac lin 1 1meg 1meg
-  let const.law[const.k] = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  let const.law[const.index] = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  let const.measured[const.index] = 1
   destroy
-  let const.k = const.k + 1
+  let const.edge = const.edge + 1
 end
-setplot const
+
+* each crossing bracketed on the grid by halving, as the law rises with vc above its
+* floor, then placed between the bracket's points
 let ends[0] = -1
 let ends[1] = -1
-let k = 1
-while k < points
-  if law[k - 1] < -0.5
-    if law[k] >= -0.5
-      let ends[0] = sweep[k - 1] + pitch * (-0.5 - law[k - 1]) / (law[k] - law[k - 1])
+while const.t < 2
+  let const.target = const.targets[const.t]
+  let const.low = 0
+  let const.high = points - 1
+  if const.law[const.low] < const.target
+    if const.law[const.high] >= const.target
+      while const.high - const.low > 1
+        let const.middle = floor((const.low + const.high) / 2)
+        if const.measured[const.middle] = 0
+          let level = const.sweep[const.middle]
+          alter vvc dc = level
+          ac lin 1 1meg 1meg
+          let const.law[const.middle] = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+          let const.measured[const.middle] = 1
+          destroy
+        end
+        if const.law[const.middle] >= const.target
+          let const.high = const.middle
+        else
+          let const.low = const.middle
+        end
+      end
+      let const.ends[const.t] = const.sweep[const.low] + pitch * (const.target - const.law[const.low]) / (const.law[const.high] - const.law[const.low])
     end
   end
-  if law[k - 1] < 15.5
-    if law[k] >= 15.5
-      let ends[1] = sweep[k - 1] + pitch * (15.5 - law[k - 1]) / (law[k] - law[k - 1])
-    end
-  end
-  let k = k + 1
+  let const.t = const.t + 1
 end
+setplot const
 if ends[0] < 0
   echo "error: the gain never rises through -0.5 dB"
 end
