@@ -6,6 +6,9 @@ rocvga function bench: vga_core at the trimmed code, for the small-signal law th
 .include vga_core.spice
 .param vin_cm = 1.3
 
+* short gmin steps, as in the gain bench
+.option itl2=12
+
 xcore vdd 0 iref vc code3 code2 code1 code0 inp inn outp outn vga_core
 vsup vdd 0 {vdd}
 iref 0 iref 10u
