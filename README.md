@@ -6,7 +6,7 @@ built on IHP SG13G2 with sg13_hv devices only, for a 3.0 to 3.6 V supply and -40
 The reference current (10 uA) and the clock come from the chip around it.
 
 On a fresh clone, `make gain` draws the converter, trims the part and prints the trimmed
-gain law at tt (about 1.5 minutes on one core). `make test` runs the unit tests and the
+gain law at tt (about a minute on one core). `make test` runs the unit tests and the
 whole sign-off of every configuration in `signoff/` (about 23 minutes on 8 cores). Both
 need `signoff`, ngspice, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`, and `make test`
 also needs Icarus Verilog, Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`.
