@@ -247,6 +247,32 @@ CI over 30 minutes
    digest of the search deck, the header and the cells, and later benches of the same
    corner and sample copied it.
 
+CI over 140 CPU-minutes
+   The whole CI took 183 CPU-minutes, and 233 when held to two cores, past the 120 minutes
+   that CI allows there. Every ac analysis in ngspice sets the circuit up again and solves
+   its operating point from scratch, and the core's took about 1,000 Newton iterations of
+   gmin stepping (1.2 s). Plain Newton cannot find it, because the PSP devices have no
+   voltage limiting: from the junction initialisation the current-fed diodes run away,
+   and iref reached 350 V within 100 iterations. Nodesets on all 204 nodes of the core give
+   the operating point in 11 iterations, but no smaller set is enough, and a running deck
+   cannot set them. Dynamic gmin stepping widens its steps only after a step of at most
+   itl2 / 4 iterations, so the gain, loop and function placement decks set itl2 to 12,
+   which brings an operating point to 480 to 720 iterations at the corners against 860 to
+   1,190, with the same figures (below 12 it grows again, up to 2,180 at 10).
+
+   The gain bench's 20 mV grid put the window's end on a grid point at the clamp corner,
+   where the gain moves by up to 0.12 dB in 10 mV, so high_db at slow_hot read 18.035 dB
+   against 18.155 dB on a 5 mV sweep. The bench now measures vc at every 0.1 V and then in
+   20 mV and 5 mV steps over the intervals either side of the turn-on and of the clamp
+   corner, which it finds from its own samples. That is 62 points at tt instead of 114,
+   and span_db, low_db and high_db agree with a 5 mV sweep within 0.0002 dB at tt,
+   slow_hot and one mismatch seed. The function bench's transient step was held at its
+   2 ns print step; with a 10 ns cap it takes 7,700 time points instead of 30,000, with
+   its figures within 0.0005 dB. Its placement pass brackets each crossing of -0.5 and
+   15.5 dB by halving on the 0.1 V grid, 10 ac points instead of 34, and places the same
+   steps. The power bench's transients run in 5 ns steps, which give the same averages as
+   1 ns to five digits.
+
 Trim search shared between benches
    That record made benches share a result through a cache, which the sign-off rules
    forbid, because a stale or foreign record would pass unseen into every later bench. The
