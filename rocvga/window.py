@@ -138,23 +138,37 @@ def _exchange(reference, worst, sign, signs):
 
 
 def turn_on(x, y, flat=FLAT_DB):
-    """Where a record that is flat up to a sharp turn-on leaves its floor: the first sample above
-    it, the turn-on itself, where the cubic through the first four samples above the floor meets
-    it, and the cubic's slope there."""
+    """Where a record that is flat up to a sharp turn-on leaves its floor: the first sample on
+    the rise, the turn-on itself, where the cubic through the first four samples of the rise
+    meets the floor, and the cubic's slope there.
+
+    A hot part rounds its turn-on off over a mV or so, and a sample there sits above the
+    floor but ahead of the turn-on, off the rise. The rise is first fitted from the second
+    sample above the floor; where that fit meets the floor beyond the first sample, the first
+    sample is left out, and otherwise it is taken into the fit."""
     above = np.nonzero(y - y[0] > flat)[0]
     if len(above) == 0 or above[0] < 2:
         raise ValueError("the record must hold two samples on its floor before it turns on")
     first = int(above[0])
-    if len(x) - first < 4:
-        raise ValueError("the record must hold four samples above its turn-on")
-    curve = np.polyfit(x[first:first + 4] - x[first], y[first:first + 4] - y[0], 3)
-    roots = np.roots(curve)
-    low = x[first - 1] - (x[first] - x[first - 1]) - x[first]
-    found = [r.real for r in roots if abs(r.imag) < 1e-12 and low <= r.real <= 0]
-    if not found:
+    if len(x) - first < 5:
+        raise ValueError("the record must hold five samples above its turn-on")
+    low = x[first - 1] - (x[first] - x[first - 1])
+
+    def meeting(rise):
+        curve = np.polyfit(x[rise:rise + 4] - x[rise], y[rise:rise + 4] - y[0], 3)
+        found = [r.real for r in np.roots(curve) if abs(r.imag) < 1e-12 and low - x[rise] <= r.real <= 0]
+        if not found:
+            return None
+        at = max(found)
+        return rise, x[rise] + at, np.polyval(np.polyder(curve), at)
+
+    later = meeting(first + 1)
+    if later is not None and later[1] > x[first]:
+        return later
+    found = meeting(first) or later
+    if found is None:
         raise ValueError("the samples above the floor do not rise from it")
-    at = max(found)
-    return first, x[first] + at, np.polyval(np.polyder(curve), at)
+    return found
 
 
 def _spline(x, y, slope):
@@ -191,19 +205,23 @@ class _Curve:
     show the turn-on's own shape is taken as it is."""
 
     def __init__(self, x, y, as_sampled=False, fine=FINE_V):
+        if as_sampled:
+            above = np.nonzero(y - y[0] > FLAT_DB)[0]
+            if len(above) == 0 or above[0] < 2:
+                raise ValueError("the record must hold two samples on its floor before it turns on")
+            self.x, self.y, self.knee = x, y, x[above[0] - 1]
+            return
         first, knee, slope = turn_on(x, y)
         self.knee = knee
-        if as_sampled:
-            self.x, self.y = x, y
-            return
         nodes_x = np.concatenate([[knee], x[first:]])
         nodes_y = np.concatenate([[y[0]], y[first:]])
         second = _spline(nodes_x, nodes_y, slope)
         count = max(2, int(np.ceil((nodes_x[-1] - knee) / fine)) + 1)
         rise_x = np.linspace(knee, nodes_x[-1], count)
-        floor = x[:first] < knee
-        self.x = np.concatenate([x[:first][floor], rise_x])
-        self.y = np.concatenate([y[:first][floor], _spline_at(nodes_x, nodes_y, second, rise_x)])
+        floor = np.arange(len(x)) < first
+        floor &= (x < knee) & (y - y[0] <= FLAT_DB)
+        self.x = np.concatenate([x[floor], rise_x])
+        self.y = np.concatenate([y[floor], _spline_at(nodes_x, nodes_y, second, rise_x)])
 
     def at(self, where):
         return np.interp(where, self.x, self.y)

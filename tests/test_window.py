@@ -152,3 +152,29 @@ def test_resolved_needs_a_positive_tolerance_and_current():
         window.resolved(vc, converter_db(vc), 0)
     with pytest.raises(ValueError):
         window.resolved_exponential(vc, np.where(vc > 3, -1e-6, 1e-6), 0.5)
+
+
+def rounded_db(vc, turn_on=1.5, width=0.0005):
+    """converter_db with its turn-on rounded off over a few mV, as a hot part's is."""
+    rise = width * np.logaddexp(0, (np.asarray(vc) - turn_on) / width)
+    return -100 + 24 * rise - 4 * rise ** 2
+
+
+@pytest.mark.parametrize("step", [0.01, 0.04])
+@pytest.mark.parametrize("offset", [0, 0.25, 0.5, 0.75])
+def test_rounded_turn_on_is_measured_on_any_grid(step, offset):
+    # the spline cannot see a rounding narrower than its steps, which lengthens the window
+    # by about 0.02 dB here, so the bound is looser than on a sharp turn-on
+    fine = np.arange(1, 3.3, 0.0002)
+    reference = window.resolved(fine, rounded_db(fine), 0.5, as_sampled=True)
+    vc = np.arange(1.4995 - step * (50 - offset), 3.3, step)
+    found = window.resolved(vc, rounded_db(vc), 0.5)
+    assert found.span == pytest.approx(reference.span, abs=0.03)
+
+
+def test_first_sample_inside_the_rounding_is_left_off_the_rise():
+    # 1.4995 V sits 0.5 mV ahead of the turn-on and 0.01 dB above the floor
+    vc = np.arange(0.9995, 3.3, 0.01)
+    first, knee, slope = window.turn_on(vc, rounded_db(vc))
+    assert vc[first] == pytest.approx(1.5095)
+    assert knee == pytest.approx(1.5, abs=5e-4) and slope == pytest.approx(24, abs=0.5)
