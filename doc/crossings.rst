@@ -16,9 +16,10 @@ the code should move the curve along vc but not its level, and this record shows
 the lowest gain moves with the code (Design review, finding 1). The span, lowest gain and
 highest gain are those of the gain bench's rows gain_span, gain_low and gain_high.
 
-Made by ``make codes``, which ran codes 0 to 15 at tt, slow_cold, slow_hot, fast_cold. The
-figures come from the schematic netlist. The sign-off tool labels a run schematic while
-any of its cells is, and the converter cell is simulated from the extracted layout.
+Made by ``make codes``, which ran codes 0 to 15 at tt, slow_cold, slow_hot, fast_cold,
+slow_hot_high. The figures come from the schematic netlist. The sign-off tool labels a run
+schematic while any of its cells is, and the converter cell is simulated from the
+extracted layout.
 
 Over the codes, at each corner (dB):
 
@@ -31,25 +32,30 @@ Over the codes, at each corner (dB):
      - least highest gain
      - least span
    * - tt
-     - -3.41 to -1.85
-     - 1.55
-     - 17.85
-     - 19.77
+     - -3.38 to -1.80
+     - 1.57
+     - 17.92
+     - 19.93
    * - slow_cold
-     - -3.27 to -1.33
-     - 1.94
-     - 15.50
-     - 16.83
+     - -3.28 to -1.28
+     - 2.00
+     - 15.58
+     - 16.86
    * - slow_hot
-     - -3.48 to -2.12
-     - 1.36
-     - 14.03
-     - 16.15
+     - -3.48 to -2.07
+     - 1.41
+     - 14.14
+     - 16.21
    * - fast_cold
-     - -3.28 to -1.34
-     - 1.94
-     - 17.66
-     - 19.29
+     - -3.21 to -1.28
+     - 1.93
+     - 17.78
+     - 19.32
+   * - slow_hot_high
+     - -3.45 to -2.01
+     - 1.43
+     - 17.10
+     - 19.11
 
 At tt (dB):
 
@@ -61,69 +67,69 @@ At tt (dB):
      - highest gain
      - span
    * - 0
-     - -3.41
-     - 17.85
-     - 21.26
+     - -3.38
+     - 17.92
+     - 21.30
    * - 1
-     - -3.27
-     - 17.90
-     - 21.17
+     - -3.23
+     - 17.99
+     - 21.23
    * - 2
-     - -3.14
-     - 17.97
-     - 21.11
+     - -3.10
+     - 18.05
+     - 21.15
    * - 3
-     - -3.01
-     - 18.01
-     - 21.02
+     - -2.97
+     - 18.08
+     - 21.06
    * - 4
-     - -2.89
-     - 18.04
-     - 20.94
+     - -2.86
+     - 18.11
+     - 20.97
    * - 5
-     - -2.78
-     - 18.05
-     - 20.84
+     - -2.74
+     - 18.13
+     - 20.87
    * - 6
-     - -2.67
-     - 18.06
-     - 20.74
+     - -2.63
+     - 18.15
+     - 20.78
    * - 7
-     - -2.57
-     - 18.07
-     - 20.64
+     - -2.53
+     - 18.16
+     - 20.68
    * - 8
-     - -2.47
-     - 18.07
-     - 20.54
+     - -2.43
+     - 18.16
+     - 20.59
    * - 9
-     - -2.37
-     - 18.08
-     - 20.45
+     - -2.33
+     - 18.16
+     - 20.49
    * - 10
-     - -2.28
-     - 18.08
-     - 20.36
+     - -2.23
+     - 18.16
+     - 20.40
    * - 11
-     - -2.19
-     - 18.08
-     - 20.27
+     - -2.14
+     - 18.16
+     - 20.30
    * - 12
-     - -2.10
-     - 18.05
-     - 20.15
+     - -2.05
+     - 18.16
+     - 20.21
    * - 13
-     - -2.02
-     - 18.07
-     - 20.08
+     - -1.97
+     - 18.15
+     - 20.12
    * - 14
-     - -1.93
-     - 18.00
-     - 19.94
+     - -1.89
+     - 18.14
+     - 20.03
    * - 15
-     - -1.85
-     - 17.91
-     - 19.77
+     - -1.80
+     - 18.12
+     - 19.93
 
 At slow_cold (dB):
 
@@ -135,69 +141,69 @@ At slow_cold (dB):
      - highest gain
      - span
    * - 0
-     - -3.27
-     - 17.84
-     - 21.12
+     - -3.28
+     - 17.90
+     - 21.18
    * - 1
-     - -3.10
-     - 17.92
-     - 21.01
+     - -3.09
+     - 17.97
+     - 21.06
    * - 2
-     - -2.93
-     - 17.96
-     - 20.89
-   * - 3
-     - -2.78
-     - 17.98
-     - 20.76
-   * - 4
-     - -2.63
+     - -2.92
      - 18.01
-     - 20.63
+     - 20.93
+   * - 3
+     - -2.76
+     - 18.05
+     - 20.80
+   * - 4
+     - -2.60
+     - 18.07
+     - 20.67
    * - 5
-     - -2.48
-     - 18.02
-     - 20.50
+     - -2.45
+     - 18.09
+     - 20.54
    * - 6
-     - -2.35
-     - 18.03
-     - 20.38
+     - -2.31
+     - 18.10
+     - 20.41
    * - 7
-     - -2.21
-     - 18.03
-     - 20.24
+     - -2.18
+     - 18.10
+     - 20.28
    * - 8
-     - -2.09
-     - 18.03
-     - 20.12
+     - -2.05
+     - 18.10
+     - 20.15
    * - 9
-     - -1.97
-     - 18.03
-     - 19.99
+     - -1.93
+     - 18.10
+     - 20.03
    * - 10
-     - -1.85
-     - 17.60
-     - 19.45
+     - -1.81
+     - 17.67
+     - 19.48
    * - 11
-     - -1.74
-     - 17.12
-     - 18.86
+     - -1.69
+     - 17.20
+     - 18.89
    * - 12
-     - -1.63
-     - 16.67
-     - 18.30
+     - -1.58
+     - 16.75
+     - 18.34
    * - 13
-     - -1.53
-     - 16.26
-     - 17.78
+     - -1.48
+     - 16.34
+     - 17.82
    * - 14
-     - -1.43
-     - 15.87
-     - 17.29
+     - -1.38
+     - 15.95
+     - 17.33
    * - 15
-     - -1.33
-     - 15.50
-     - 16.83
+     - -1.28
+     - 15.58
+     - 16.86
 
 At slow_hot (dB):
 
@@ -210,68 +216,68 @@ At slow_hot (dB):
      - span
    * - 0
      - -3.48
-     - 17.94
-     - 21.42
+     - 17.97
+     - 21.45
    * - 1
-     - -3.36
-     - 17.94
-     - 21.29
+     - -3.35
+     - 18.05
+     - 21.40
    * - 2
-     - -3.24
-     - 17.97
-     - 21.22
+     - -3.23
+     - 18.10
+     - 21.32
    * - 3
-     - -3.14
-     - 18.06
-     - 21.20
+     - -3.12
+     - 18.13
+     - 21.25
    * - 4
-     - -3.04
-     - 18.00
-     - 21.04
+     - -3.01
+     - 18.15
+     - 21.16
    * - 5
-     - -2.94
-     - 17.97
-     - 20.91
+     - -2.91
+     - 18.15
+     - 21.06
    * - 6
-     - -2.84
-     - 17.97
-     - 20.81
+     - -2.81
+     - 18.16
+     - 20.98
    * - 7
-     - -2.75
-     - 17.97
-     - 20.73
+     - -2.72
+     - 18.08
+     - 20.80
    * - 8
-     - -2.67
-     - 17.34
-     - 20.01
+     - -2.63
+     - 17.45
+     - 20.07
    * - 9
-     - -2.58
-     - 16.76
-     - 19.34
+     - -2.54
+     - 16.86
+     - 19.41
    * - 10
-     - -2.50
-     - 16.22
-     - 18.72
+     - -2.46
+     - 16.33
+     - 18.79
    * - 11
-     - -2.42
-     - 15.72
-     - 18.14
+     - -2.38
+     - 15.83
+     - 18.21
    * - 12
-     - -2.34
-     - 15.26
-     - 17.60
+     - -2.30
+     - 15.37
+     - 17.66
    * - 13
-     - -2.27
-     - 14.82
-     - 17.09
+     - -2.22
+     - 14.93
+     - 17.15
    * - 14
-     - -2.19
-     - 14.41
-     - 16.60
+     - -2.14
+     - 14.52
+     - 16.67
    * - 15
-     - -2.12
-     - 14.03
-     - 16.15
+     - -2.07
+     - 14.14
+     - 16.21
 
 At fast_cold (dB):
 
@@ -283,69 +289,143 @@ At fast_cold (dB):
      - highest gain
      - span
    * - 0
-     - -3.28
-     - 17.66
-     - 20.93
+     - -3.21
+     - 17.78
+     - 20.99
    * - 1
-     - -3.09
-     - 17.74
-     - 20.84
-   * - 2
-     - -2.93
-     - 17.81
-     - 20.73
-   * - 3
-     - -2.77
+     - -3.03
      - 17.85
-     - 20.61
-   * - 4
-     - -2.62
-     - 17.88
-     - 20.50
-   * - 5
-     - -2.47
+     - 20.88
+   * - 2
+     - -2.87
      - 17.91
-     - 20.38
-   * - 6
-     - -2.34
-     - 17.93
-     - 20.27
-   * - 7
-     - -2.21
-     - 17.94
-     - 20.15
-   * - 8
-     - -2.08
+     - 20.78
+   * - 3
+     - -2.71
      - 17.95
-     - 20.04
+     - 20.66
+   * - 4
+     - -2.56
+     - 17.98
+     - 20.54
+   * - 5
+     - -2.42
+     - 18.01
+     - 20.42
+   * - 6
+     - -2.28
+     - 18.02
+     - 20.30
+   * - 7
+     - -2.15
+     - 18.04
+     - 20.19
+   * - 8
+     - -2.03
+     - 18.05
+     - 20.07
    * - 9
-     - -1.96
-     - 17.96
-     - 19.92
+     - -1.91
+     - 18.05
+     - 19.96
    * - 10
-     - -1.85
-     - 17.96
-     - 19.81
+     - -1.79
+     - 18.06
+     - 19.85
    * - 11
-     - -1.74
-     - 17.97
-     - 19.70
+     - -1.68
+     - 18.06
+     - 19.74
    * - 12
-     - -1.63
-     - 17.97
-     - 19.60
+     - -1.58
+     - 18.05
+     - 19.63
    * - 13
-     - -1.53
-     - 17.96
-     - 19.49
+     - -1.47
+     - 18.05
+     - 19.52
    * - 14
-     - -1.43
-     - 17.96
-     - 19.39
+     - -1.37
+     - 18.05
+     - 19.42
    * - 15
-     - -1.34
-     - 17.96
-     - 19.29
+     - -1.28
+     - 18.04
+     - 19.32
+
+At slow_hot_high (dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - lowest gain
+     - highest gain
+     - span
+   * - 0
+     - -3.45
+     - 17.90
+     - 21.35
+   * - 1
+     - -3.31
+     - 17.99
+     - 21.30
+   * - 2
+     - -3.19
+     - 18.05
+     - 21.23
+   * - 3
+     - -3.07
+     - 18.08
+     - 21.15
+   * - 4
+     - -2.97
+     - 18.11
+     - 21.07
+   * - 5
+     - -2.86
+     - 18.12
+     - 20.98
+   * - 6
+     - -2.77
+     - 18.13
+     - 20.90
+   * - 7
+     - -2.67
+     - 18.14
+     - 20.81
+   * - 8
+     - -2.58
+     - 18.13
+     - 20.70
+   * - 9
+     - -2.49
+     - 17.93
+     - 20.42
+   * - 10
+     - -2.40
+     - 17.86
+     - 20.27
+   * - 11
+     - -2.32
+     - 17.82
+     - 20.14
+   * - 12
+     - -2.24
+     - 17.78
+     - 20.02
+   * - 13
+     - -2.16
+     - 17.21
+     - 19.37
+   * - 14
+     - -2.09
+     - 17.61
+     - 19.70
+   * - 15
+     - -2.01
+     - 17.10
+     - 19.11
 
 Crossings of the ranges
 -----------------------
@@ -479,42 +559,42 @@ At slow_cold_high:
    * - converter
      - converter_range
      - at least 15
-     - 20.107 dB
+     - 20.247 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 43.432 MHz
+     - 38.018 MHz
      - met on the schematic
    * - loop
      - pm_diff
      - at least 55
-     - 72.851 deg
+     - 75.228 deg
      - met on the schematic
    * - loop
      - pm_cm
      - at least 55
-     - 62.849 deg
+     - 69.828 deg
      - met on the schematic
    * - startup
      - startup
      - at most 20
-     - 4.7478 us
+     - 4.8019 us
      - met on the schematic
    * - converter
      - converter_vy
      - at most 10
-     - 2.0553 mV
+     - 1.9359 mV
      - met on the schematic
    * - gaincell
      - gaincell_gm
      - at least 0.9, at most 1.1
-     - 0.99022
+     - 0.99427
      - met on the schematic
    * - offset
      - offset
      - at most 20
-     - 1.1239 mV
+     - 1.1238 mV
      - met on the schematic
    * - offset_loop_block
      - offset_injector_range
@@ -556,27 +636,27 @@ At fast_hot_low:
    * - converter
      - converter_range
      - at least 15
-     - 19.244 dB
+     - 19.346 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 49.413 MHz
+     - 41.531 MHz
      - met on the schematic
    * - loop
      - pm_diff
      - at least 55
-     - 71.928 deg
+     - 72.245 deg
      - met on the schematic
    * - loop
      - pm_cm
      - at least 55
-     - 61.604 deg
+     - 68.518 deg
      - met on the schematic
    * - startup
      - startup
      - at most 20
-     - 4.7228 us
+     - 4.7166 us
      - met on the schematic
    * - converter
      - converter_vy
@@ -586,12 +666,12 @@ At fast_hot_low:
    * - gaincell
      - gaincell_gm
      - at least 0.9, at most 1.1
-     - 0.98694
+     - 0.99106
      - met on the schematic
    * - offset
      - offset
      - at most 20
-     - 0.74216 mV
+     - 0.74221 mV
      - met on the schematic
    * - offset_loop_block
      - offset_injector_range
@@ -606,12 +686,12 @@ At fast_hot_low:
    * - saturation
      - converter_saturation
      - at least 0
-     - 0.02737 V
+     - 0.02796 V
      - met on the schematic
    * - loop
      - pm_offset
      - at least 55
-     - 85.441 deg
+     - 85.442 deg
      - met on the schematic
    * - startup
      - powerup_code
@@ -633,42 +713,42 @@ At sf_typical:
    * - converter
      - converter_range
      - at least 15
-     - 19.51 dB
+     - 19.554 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 46.703 MHz
+     - 39.419 MHz
      - met on the schematic
    * - loop
      - pm_diff
      - at least 55
-     - 73.851 deg
+     - 74.135 deg
      - met on the schematic
    * - loop
      - pm_cm
      - at least 55
-     - 62.315 deg
+     - 69.261 deg
      - met on the schematic
    * - startup
      - startup
      - at most 20
-     - 4.7708 us
+     - 4.8729 us
      - met on the schematic
    * - converter
      - converter_vy
      - at most 10
-     - 1.9515 mV
+     - 1.8849 mV
      - met on the schematic
    * - gaincell
      - gaincell_gm
      - at least 0.9, at most 1.1
-     - 0.98884
+     - 0.99302
      - met on the schematic
    * - offset
      - offset
      - at most 20
-     - 0.97653 mV
+     - 0.9765 mV
      - met on the schematic
    * - offset_loop_block
      - offset_injector_range
@@ -710,42 +790,42 @@ At fs_typical:
    * - converter
      - converter_range
      - at least 15
-     - 19.718 dB
+     - 19.741 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 47.722 MHz
+     - 40.699 MHz
      - met on the schematic
    * - loop
      - pm_diff
      - at least 55
-     - 73.596 deg
+     - 73.957 deg
      - met on the schematic
    * - loop
      - pm_cm
      - at least 55
-     - 62.276 deg
+     - 69.407 deg
      - met on the schematic
    * - startup
      - startup
      - at most 20
-     - 4.7429 us
+     - 4.7194 us
      - met on the schematic
    * - converter
      - converter_vy
      - at most 10
-     - 1.9851 mV
+     - 1.9232 mV
      - met on the schematic
    * - gaincell
      - gaincell_gm
      - at least 0.9, at most 1.1
-     - 0.98925
+     - 0.99346
      - met on the schematic
    * - offset
      - offset
      - at most 20
-     - 0.85037 mV
+     - 0.85041 mV
      - met on the schematic
    * - offset_loop_block
      - offset_injector_range
@@ -787,42 +867,42 @@ At sf_hot_low:
    * - converter
      - converter_range
      - at least 15
-     - 18.957 dB
+     - 19.081 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 43.856 MHz
+     - 35.902 MHz
      - met on the schematic
    * - loop
      - pm_diff
      - at least 55
-     - 73.682 deg
+     - 74.004 deg
      - met on the schematic
    * - loop
      - pm_cm
      - at least 55
-     - 62.584 deg
+     - 69.623 deg
      - met on the schematic
    * - startup
      - startup
      - at most 20
-     - 5.0546 us
+     - 5.0446 us
      - met on the schematic
    * - converter
      - converter_vy
      - at most 10
-     - 1.9922 mV
+     - 1.9215 mV
      - met on the schematic
    * - gaincell
      - gaincell_gm
      - at least 0.9, at most 1.1
-     - 0.98703
+     - 0.9909
      - met on the schematic
    * - offset
      - offset
      - at most 20
-     - 0.66026 mV
+     - 0.66028 mV
      - met on the schematic
    * - offset_loop_block
      - offset_injector_range
@@ -837,7 +917,7 @@ At sf_hot_low:
    * - saturation
      - converter_saturation
      - at least 0
-     - 0.04436 V
+     - 0.04538 V
      - met on the schematic
    * - loop
      - pm_offset
@@ -864,42 +944,42 @@ At fs_hot_low:
    * - converter
      - converter_range
      - at least 15
-     - 19.224 dB
+     - 19.251 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 45.031 MHz
+     - 37.29 MHz
      - met on the schematic
    * - loop
      - pm_diff
      - at least 55
-     - 73.43 deg
+     - 73.828 deg
      - met on the schematic
    * - loop
      - pm_cm
      - at least 55
-     - 62.543 deg
+     - 69.775 deg
      - met on the schematic
    * - startup
      - startup
      - at most 20
-     - 4.8334 us
+     - 4.8185 us
      - met on the schematic
    * - converter
      - converter_vy
      - at most 10
-     - 2.0291 mV
+     - 1.9625 mV
      - met on the schematic
    * - gaincell
      - gaincell_gm
      - at least 0.9, at most 1.1
-     - 0.98772
+     - 0.99196
      - met on the schematic
    * - offset
      - offset
      - at most 20
-     - 0.52109 mV
+     - 0.52115 mV
      - met on the schematic
    * - offset_loop_block
      - offset_injector_range
@@ -914,12 +994,12 @@ At fs_hot_low:
    * - saturation
      - converter_saturation
      - at least 0
-     - 0.04644 V
+     - 0.04759 V
      - met on the schematic
    * - loop
      - pm_offset
      - at least 55
-     - 85.389 deg
+     - 85.39 deg
      - met on the schematic
    * - startup
      - powerup_code
@@ -941,42 +1021,42 @@ At slow_fast_passives:
    * - converter
      - converter_range
      - at least 15
-     - 18.929 dB
+     - 18.998 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 50.951 MHz
+     - 38.44 MHz
      - met on the schematic
    * - loop
      - pm_diff
      - at least 55
-     - 71.845 deg
+     - 72.298 deg
      - met on the schematic
    * - loop
      - pm_cm
      - at least 55
-     - 61.289 deg
+     - 69.207 deg
      - met on the schematic
    * - startup
      - startup
      - at most 20
-     - 4.3792 us
+     - 5.1046 us
      - met on the schematic
    * - converter
      - converter_vy
      - at most 10
-     - 2.0714 mV
+     - 1.9532 mV
      - met on the schematic
    * - gaincell
      - gaincell_gm
      - at least 0.9, at most 1.1
-     - 0.98759
+     - 0.99219
      - met on the schematic
    * - offset
      - offset
      - at most 20
-     - 0.43328 mV
+     - 0.43331 mV
      - met on the schematic
    * - offset_loop_block
      - offset_injector_range
@@ -991,7 +1071,7 @@ At slow_fast_passives:
    * - saturation
      - converter_saturation
      - at least 0
-     - 0.02 V
+     - 0.02118 V
      - met on the schematic
    * - loop
      - pm_offset
@@ -1018,27 +1098,27 @@ At fast_slow_passives:
    * - converter
      - converter_range
      - at least 15
-     - 20.509 dB
+     - 20.664 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 42.916 MHz
+     - 39.575 MHz
      - met on the schematic
    * - loop
      - pm_diff
      - at least 55
-     - 72.856 deg
+     - 75.137 deg
      - met on the schematic
    * - loop
      - pm_cm
      - at least 55
-     - 62.964 deg
+     - 69.052 deg
      - met on the schematic
    * - startup
      - startup
      - at most 20
-     - 4.6399 us
+     - 4.6368 us
      - met on the schematic
    * - converter
      - converter_vy
@@ -1048,12 +1128,12 @@ At fast_slow_passives:
    * - gaincell
      - gaincell_gm
      - at least 0.9, at most 1.1
-     - 0.99011
+     - 0.99406
      - met on the schematic
    * - offset
      - offset
      - at most 20
-     - 1.431 mV
+     - 1.4309 mV
      - met on the schematic
    * - offset_loop_block
      - offset_injector_range
@@ -1095,37 +1175,37 @@ At slow_cold_cm_low:
    * - converter
      - converter_range
      - at least 15
-     - 20.214 dB
+     - 20.262 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 43.247 MHz
+     - 37.711 MHz
      - met on the schematic
    * - loop
      - pm_diff
      - at least 55
-     - 73.032 deg
+     - 75.253 deg
      - met on the schematic
    * - loop
      - pm_cm
      - at least 55
-     - 62.891 deg
+     - 69.805 deg
      - met on the schematic
    * - startup
      - startup
      - at most 20
-     - 4.979 us
+     - 4.8537 us
      - met on the schematic
    * - converter
      - converter_vy
      - at most 10
-     - 2.0665 mV
+     - 1.9457 mV
      - met on the schematic
    * - gaincell
      - gaincell_gm
      - at least 0.9, at most 1.1
-     - 0.98974
+     - 0.99352
      - met on the schematic
    * - offset
      - offset
@@ -1172,37 +1252,37 @@ At slow_cold_cm_high:
    * - converter
      - converter_range
      - at least 15
-     - 20.214 dB
+     - 20.262 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 43.245 MHz
+     - 37.702 MHz
      - met on the schematic
    * - loop
      - pm_diff
      - at least 55
-     - 73.078 deg
+     - 75.253 deg
      - met on the schematic
    * - loop
      - pm_cm
      - at least 55
-     - 62.989 deg
+     - 69.856 deg
      - met on the schematic
    * - startup
      - startup
      - at most 20
-     - 4.9791 us
+     - 4.8537 us
      - met on the schematic
    * - converter
      - converter_vy
      - at most 10
-     - 2.0665 mV
+     - 1.9457 mV
      - met on the schematic
    * - gaincell
      - gaincell_gm
      - at least 0.9, at most 1.1
-     - 0.98813
+     - 0.99343
      - met on the schematic
    * - offset
      - offset
@@ -1249,27 +1329,27 @@ At fast_cold_cm_low:
    * - converter
      - converter_range
      - at least 15
-     - 20.509 dB
+     - 20.664 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 57.401 MHz
+     - 51.025 MHz
      - met on the schematic
    * - loop
      - pm_diff
      - at least 55
-     - 72.511 deg
+     - 72.719 deg
      - met on the schematic
    * - loop
      - pm_cm
      - at least 55
-     - 60.718 deg
+     - 67.338 deg
      - met on the schematic
    * - startup
      - startup
      - at most 20
-     - 4.5711 us
+     - 4.5669 us
      - met on the schematic
    * - converter
      - converter_vy
@@ -1279,12 +1359,12 @@ At fast_cold_cm_low:
    * - gaincell
      - gaincell_gm
      - at least 0.9, at most 1.1
-     - 0.98989
+     - 0.99404
      - met on the schematic
    * - offset
      - offset
      - at most 20
-     - 1.4267 mV
+     - 1.4265 mV
      - met on the schematic
    * - offset_loop_block
      - offset_injector_range
@@ -1326,27 +1406,27 @@ At fast_cold_cm_high:
    * - converter
      - converter_range
      - at least 15
-     - 20.509 dB
+     - 20.664 dB
      - met on the schematic
    * - ac
      - bandwidth
      - at least 25
-     - 57.402 MHz
+     - 51.02 MHz
      - met on the schematic
    * - loop
      - pm_diff
      - at least 55
-     - 72.511 deg
+     - 72.719 deg
      - met on the schematic
    * - loop
      - pm_cm
      - at least 55
-     - 60.776 deg
+     - 67.385 deg
      - met on the schematic
    * - startup
      - startup
      - at most 20
-     - 4.5711 us
+     - 4.5669 us
      - met on the schematic
    * - converter
      - converter_vy
@@ -1356,12 +1436,12 @@ At fast_cold_cm_high:
    * - gaincell
      - gaincell_gm
      - at least 0.9, at most 1.1
-     - 0.99018
+     - 0.99428
      - met on the schematic
    * - offset
      - offset
      - at most 20
-     - 1.4267 mV
+     - 1.4265 mV
      - met on the schematic
    * - offset_loop_block
      - offset_injector_range
@@ -1419,8 +1499,8 @@ Margins (deg):
      - 3.0
      - -40
      - typical
-     - 71.712
-     - 61.126
+     - 74.144
+     - 68.832
      - 85.097
      - 67.624
      - met on the schematic
@@ -1429,8 +1509,8 @@ Margins (deg):
      - 3.0
      - 85
      - typical
-     - 73.573
-     - 61.751
+     - 73.911
+     - 69.853
      - 85.421
      - 65.531
      - met on the schematic
@@ -1439,8 +1519,8 @@ Margins (deg):
      - 3.6
      - -40
      - typical
-     - 71.484
-     - 61.016
+     - 74.166
+     - 68.798
      - 84.997
      - 68.14
      - met on the schematic
@@ -1449,8 +1529,8 @@ Margins (deg):
      - 3.6
      - 85
      - typical
-     - 73.501
-     - 61.608
+     - 73.938
+     - 69.858
      - 85.312
      - 65.924
      - met on the schematic
@@ -1459,8 +1539,8 @@ Margins (deg):
      - 3.0
      - -40
      - wcs
-     - 73.053
-     - 62.938
+     - 75.253
+     - 69.832
      - 85.109
      - 72.936
      - met on the schematic
@@ -1469,9 +1549,9 @@ Margins (deg):
      - 3.0
      - 85
      - wcs
-     - 74.788
-     - 63.496
-     - 85.42
+     - 75.183
+     - 70.796
+     - 85.421
      - 70.336
      - met on the schematic
    * - loop_ss_high_cold
@@ -1479,8 +1559,8 @@ Margins (deg):
      - 3.6
      - -40
      - wcs
-     - 72.851
-     - 62.849
+     - 75.228
+     - 69.828
      - 85.01
      - 71.083
      - met on the schematic
@@ -1489,9 +1569,9 @@ Margins (deg):
      - 3.6
      - 85
      - wcs
-     - 74.715
-     - 63.37
-     - 85.308
+     - 75.134
+     - 70.791
+     - 85.309
      - 70.772
      - met on the schematic
    * - loop_ff_low_cold
@@ -1499,8 +1579,8 @@ Margins (deg):
      - 3.0
      - -40
      - bcs
-     - 72.416
-     - 60.881
+     - 72.646
+     - 67.404
      - 85.095
      - 62.084
      - met on the schematic
@@ -1509,9 +1589,9 @@ Margins (deg):
      - 3.0
      - 85
      - bcs
-     - 71.928
-     - 61.604
-     - 85.441
+     - 72.245
+     - 68.518
+     - 85.442
      - 60.392
      - met on the schematic
    * - loop_ff_high_cold
@@ -1519,8 +1599,8 @@ Margins (deg):
      - 3.6
      - -40
      - bcs
-     - 72.511
-     - 60.75
+     - 72.719
+     - 67.364
      - 85
      - 62.59
      - met on the schematic
@@ -1529,8 +1609,8 @@ Margins (deg):
      - 3.6
      - 85
      - bcs
-     - 72.03
-     - 61.496
+     - 72.325
+     - 68.511
      - 85.335
      - 60.852
      - met on the schematic
@@ -1539,8 +1619,8 @@ Margins (deg):
      - 3.0
      - -40
      - typical
-     - 73.057
-     - 61.975
+     - 74.24
+     - 68.589
      - 85.127
      - 67.849
      - met on the schematic
@@ -1549,8 +1629,8 @@ Margins (deg):
      - 3.0
      - 85
      - typical
-     - 73.682
-     - 62.584
+     - 74.004
+     - 69.623
      - 85.453
      - 65.748
      - met on the schematic
@@ -1559,9 +1639,9 @@ Margins (deg):
      - 3.6
      - -40
      - typical
-     - 72.827
-     - 61.821
-     - 85.026
+     - 74.259
+     - 68.549
+     - 85.027
      - 68.302
      - met on the schematic
    * - loop_sf_high_hot
@@ -1569,9 +1649,9 @@ Margins (deg):
      - 3.6
      - 85
      - typical
-     - 73.728
-     - 62.46
-     - 85.342
+     - 74.028
+     - 69.618
+     - 85.343
      - 66.144
      - met on the schematic
    * - loop_fs_low_cold
@@ -1579,8 +1659,8 @@ Margins (deg):
      - 3.0
      - -40
      - typical
-     - 72.798
-     - 61.942
+     - 74.055
+     - 68.727
      - 85.067
      - 67.379
      - met on the schematic
@@ -1589,9 +1669,9 @@ Margins (deg):
      - 3.0
      - 85
      - typical
-     - 73.43
-     - 62.543
-     - 85.389
+     - 73.828
+     - 69.775
+     - 85.39
      - 65.302
      - met on the schematic
    * - loop_fs_high_cold
@@ -1599,8 +1679,8 @@ Margins (deg):
      - 3.6
      - -40
      - typical
-     - 72.543
-     - 61.808
+     - 74.078
+     - 68.707
      - 84.968
      - 67.961
      - met on the schematic
@@ -1609,9 +1689,9 @@ Margins (deg):
      - 3.6
      - 85
      - typical
-     - 73.485
-     - 62.438
-     - 85.281
+     - 73.856
+     - 69.756
+     - 85.282
      - 65.69
      - met on the schematic
 
@@ -1627,122 +1707,122 @@ Loop with the least margin of each kind:
      - converter
      - open clamps
    * - loop_tt_low_cold
-     - local_min, 71.7 at 134 MHz
-     - local_max, 61.1 at 194 MHz
+     - output_min, 74.1 at 186 MHz
+     - local_max, 68.8 at 99.7 MHz
      - min, 85.1 at 0.0461 MHz
      - follow_code0_max, 67.6 at 1.75 MHz
      - converter_clamp_code15_max, -27.2 dB
    * - loop_tt_low_hot
-     - output_min, 73.6 at 149 MHz
-     - local_max, 61.8 at 158 MHz
+     - output_min, 73.9 at 149 MHz
+     - local_max, 69.9 at 78 MHz
      - min, 85.4 at 0.0413 MHz
      - follow_code0_max, 65.5 at 1.35 MHz
      - converter_clamp_code15_max, -28.6 dB
    * - loop_tt_high_cold
-     - local_min, 71.5 at 139 MHz
-     - local_max, 61.0 at 199 MHz
+     - output_min, 74.2 at 192 MHz
+     - local_max, 68.8 at 102 MHz
      - min, 85.0 at 0.047 MHz
      - follow_code0_max, 68.1 at 1.81 MHz
      - none
    * - loop_tt_high_hot
-     - local_min, 73.5 at 105 MHz
-     - local_max, 61.6 at 162 MHz
+     - output_min, 73.9 at 153 MHz
+     - local_max, 69.9 at 79.4 MHz
      - min, 85.3 at 0.0422 MHz
      - follow_code0_max, 65.9 at 1.38 MHz
      - none
    * - loop_ss_low_cold
-     - local_min, 73.1 at 120 MHz
-     - local_max, 62.9 at 173 MHz
+     - output_min, 75.3 at 183 MHz
+     - local_max, 69.8 at 93.4 MHz
      - min, 85.1 at 0.0387 MHz
      - follow_code0_max, 72.9 at 1.64 MHz
      - converter_clamp_code15_max, -27.2 dB
    * - loop_ss_low_hot
-     - output_min, 74.8 at 147 MHz
-     - local_max, 63.5 at 141 MHz
+     - output_mid, 75.2 at 146 MHz
+     - local_max, 70.8 at 73.1 MHz
      - min, 85.4 at 0.0349 MHz
      - follow_code0_max, 70.3 at 1.25 MHz
      - converter_clamp_code15_max, -28.5 dB
    * - loop_ss_high_cold
-     - local_min, 72.9 at 124 MHz
-     - local_max, 62.8 at 178 MHz
+     - output_min, 75.2 at 189 MHz
+     - local_max, 69.8 at 95.4 MHz
      - min, 85.0 at 0.0395 MHz
      - clamp_code0_max, 71.1 at 18.4 MHz
      - none
    * - loop_ss_high_hot
-     - local_min, 74.7 at 94 MHz
-     - local_max, 63.4 at 145 MHz
+     - output_mid, 75.1 at 151 MHz
+     - local_max, 70.8 at 74.5 MHz
      - min, 85.3 at 0.0357 MHz
      - follow_code0_max, 70.8 at 1.29 MHz
      - none
    * - loop_ff_low_cold
-     - output_min, 72.4 at 188 MHz
-     - local_max, 60.9 at 191 MHz
+     - output_min, 72.6 at 188 MHz
+     - local_max, 67.4 at 111 MHz
      - min, 85.1 at 0.0556 MHz
      - follow_code0_max, 62.1 at 1.88 MHz
      - none
    * - loop_ff_low_hot
-     - output_min, 71.9 at 151 MHz
-     - local_max, 61.6 at 155 MHz
+     - output_min, 72.2 at 151 MHz
+     - local_max, 68.5 at 87.1 MHz
      - min, 85.4 at 0.0496 MHz
      - follow_code0_max, 60.4 at 1.45 MHz
      - converter_clamp_code15_max, -28.7 dB
    * - loop_ff_high_cold
-     - output_min, 72.5 at 194 MHz
-     - local_max, 60.7 at 196 MHz
+     - output_min, 72.7 at 194 MHz
+     - local_max, 67.4 at 114 MHz
      - min, 85.0 at 0.0567 MHz
      - follow_code0_max, 62.6 at 1.94 MHz
      - none
    * - loop_ff_high_hot
-     - output_min, 72.0 at 156 MHz
-     - local_max, 61.5 at 159 MHz
+     - output_min, 72.3 at 156 MHz
+     - local_max, 68.5 at 88.8 MHz
      - min, 85.3 at 0.0507 MHz
      - follow_code0_max, 60.9 at 1.49 MHz
      - none
    * - loop_sf_low_cold
-     - local_min, 73.1 at 120 MHz
-     - local_max, 62.0 at 178 MHz
+     - output_min, 74.2 at 185 MHz
+     - local_max, 68.6 at 100 MHz
      - min, 85.1 at 0.0457 MHz
      - follow_code0_max, 67.8 at 1.73 MHz
      - converter_clamp_code15_max, -27.2 dB
    * - loop_sf_low_hot
-     - output_min, 73.7 at 148 MHz
-     - local_max, 62.6 at 145 MHz
+     - output_min, 74.0 at 148 MHz
+     - local_max, 69.6 at 78.3 MHz
      - min, 85.5 at 0.041 MHz
      - follow_code0_max, 65.7 at 1.33 MHz
      - converter_clamp_code15_max, -28.6 dB
    * - loop_sf_high_cold
-     - local_min, 72.8 at 124 MHz
-     - local_max, 61.8 at 183 MHz
+     - output_min, 74.3 at 191 MHz
+     - local_max, 68.5 at 102 MHz
      - min, 85.0 at 0.0466 MHz
      - follow_code0_max, 68.3 at 1.78 MHz
      - none
    * - loop_sf_high_hot
-     - output_min, 73.7 at 153 MHz
-     - local_max, 62.5 at 148 MHz
+     - output_min, 74.0 at 152 MHz
+     - local_max, 69.6 at 79.8 MHz
      - min, 85.3 at 0.0419 MHz
      - follow_code0_max, 66.1 at 1.37 MHz
      - none
    * - loop_fs_low_cold
-     - local_min, 72.8 at 125 MHz
-     - local_max, 61.9 at 185 MHz
+     - output_min, 74.1 at 187 MHz
+     - local_max, 68.7 at 104 MHz
      - min, 85.1 at 0.0464 MHz
      - follow_code0_max, 67.4 at 1.77 MHz
      - converter_clamp_code15_max, -27.3 dB
    * - loop_fs_low_hot
-     - output_min, 73.4 at 150 MHz
-     - local_max, 62.5 at 151 MHz
-     - min, 85.4 at 0.0417 MHz
+     - output_min, 73.8 at 149 MHz
+     - local_max, 69.8 at 81.4 MHz
+     - min, 85.4 at 0.0416 MHz
      - follow_code0_max, 65.3 at 1.36 MHz
      - converter_clamp_code15_max, -28.7 dB
    * - loop_fs_high_cold
-     - local_min, 72.5 at 130 MHz
-     - local_max, 61.8 at 190 MHz
+     - output_min, 74.1 at 193 MHz
+     - local_max, 68.7 at 106 MHz
      - min, 85.0 at 0.0473 MHz
      - follow_code0_max, 68.0 at 1.83 MHz
      - none
    * - loop_fs_high_hot
-     - output_min, 73.5 at 154 MHz
-     - local_max, 62.4 at 154 MHz
+     - output_min, 73.9 at 154 MHz
+     - local_max, 69.8 at 83 MHz
      - min, 85.3 at 0.0426 MHz
      - follow_code0_max, 65.7 at 1.4 MHz
      - none

@@ -125,27 +125,42 @@ vc rises. The usable law lies between about 1.5 V and 2.7 V of vc.
 Trim procedure
 --------------
 
-Every part is trimmed once, at 27 C and 3.3 V. vc is swept from 0 to 3.3 V in 10 mV steps
-at each of the 16 codes, each curve of iexp is fitted to an exponential with free scale and
-slope, and the code with the widest range within 0.5 dB is kept. The code is then written
-into trim_reg by a load pulse after every power-up. A load is taken three clock edges after
-load rises, and trim[3:0] must be held from load until then. Until a code is loaded, the
-level shifters come up at code 8 while vddd is still low, and rst_n keeps code 8 once vddd
-is up.
+Every part is trimmed once, at 27 C and 3.3 V. vc is swept from 1 V to 3.3 V in 40 mV
+steps at each of the 16 codes. Each curve of iexp is carried on a spline above the
+converter's turn-on, its widest window within 0.5 dB of an exponential with free scale and
+slope is found with its ends placed between the steps, and the code with the widest range
+is kept. The code is then written into trim_reg by a load pulse after every power-up. A
+load is taken three clock edges after load rises, and trim[3:0] must be held from load
+until then. Until a code is loaded, the level shifters come up at code 8 while vddd is
+still low, and rst_n keeps code 8 once vddd is up.
 
 The search is run in simulation on the converter's output current, which is not brought
 out to a pin. On silicon the same search must run on a quantity that follows iexp / I0,
-such as the gain at 1 MHz, and that variant was not simulated. In the yield record (Yield), 200 fixed mismatch seeds were trimmed at each process. The
-search chose codes 3 to 8 for the slow parts and 4 to 10 for the fast parts, and every
-part held the converter and gain rows at its corners. The same parts at the fixed code 5,
-which the nominal tt part picks, came within 0.22 dB of their trimmed converter range at
-every corner. Because the gain is a ratio to I0, the code moves the law along vc but
-hardly changes its shape, so in this design the trim buys little at any corner or supply.
-At slow_hot, parts trimmed to code 8 lose up to 0.85 dB of gain span against code 5,
-because the law moves right and the 3.0 V supply ends vc before its top. For the same
-reason codes 13 to 15 give a highest gain of only 14.0 to 14.8 dB at 3.0 V and 85 C
-(Recorded runs, Gain over the trim codes), and they are not for use there. The search
-never returned them.
+such as the gain at 1 MHz, and that variant was not simulated.
+
+The range is broad at the top of the code range and smooth in the code, so the trim buys
+little. At tt the ranges of codes 4 to 8 lie within 0.05 dB of each other on a 1 mV
+sweep. The search picks the 1 mV sweep's best code at every corner (code 5 at tt and at
+the slow corners, 6 at fast_cold, Recorded runs, Trim search on a fine grid):
+
+.. image:: curves/trim.png
+
+Because I_B and the steering tail follow I0, the code sets the core's current, and the
+code matters more for the power than for the range. The search returned these codes over
+the mismatch samples of the CI run, with the supply power of the power row's samples at
+each code:
+
+.. include:: trim_codes.rst
+
+In the yield record (Yield), 200 fixed mismatch seeds were trimmed at each process, and
+the search chose codes 4 to 7. Every part held the converter and gain rows at its corners.
+The same parts at the fixed code 5, which the nominal tt part picks, came within 0.07 dB of
+their trimmed converter range at every corner, and within 0.29 dB of their trimmed gain
+span. Because the gain is a ratio to I0, the code moves the law along vc but hardly
+changes its shape. A higher code moves the law right, so at 3.0 V and 85 C the supply
+ends vc before the top of the law: codes 13 to 15 give a highest gain of only 14.1 to
+14.9 dB there (Recorded runs, Gain over the trim codes), and they are not for use at that
+corner. The search never returned them.
 
 Frequency response and noise
 ----------------------------

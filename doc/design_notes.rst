@@ -299,20 +299,31 @@ Trim search picked its code by the vc grid
    the search of commit 075e0f6 and the new one as two command benches, one job), the new
    search took 8.3, 8.6 and 8.8 s against 18.8, 19.2 and 20.1 s.
 
+Rounded turn-on refused by the resolved window
+   The converter bench takes its range with the same window on its 10 mV sweep. In the
+   first run of the crossings with it, the bench failed at ff, 3.0 V and 85 C: the first
+   sample above the floor sat 4 mV ahead of the turn-on, 0.005 dB up in the hot part's
+   rounding, and the cubic through it and the next three samples never met the floor. The
+   rise is now first fitted from the second sample above the floor, and where that fit
+   meets the floor beyond the first sample, the first sample is left out. A unit test
+   rounds the turn-on of a known curve over 0.5 mV and places a sample inside it. The
+   spline cannot see a rounding narrower than its steps, and on that curve the window
+   comes out up to 0.03 dB away from a 0.2 mV sweep's, against 0.006 dB on the
+   converter's own curves at 27 C, where the search runs.
+
 Resistor bodies on the outputs
    The first feedback cell had no substrate pin and tied each rppd body to its output. The
    cell now has a vss pin, and the bodies sit on the substrate as drawn silicon would.
 
 Top codes at low supply
    In the recorded run over the trim codes (Recorded runs, Gain over the trim codes),
-   codes 13 to 15 give a highest gain of 14.0 to 14.8 dB at slow_hot, below the 15 dB of
+   codes 13 to 15 give a highest gain of 14.1 to 14.9 dB at slow_hot, below the 15 dB of
    gain_high. A higher code raises I0 and moves the law to higher vc, and at 3.0 V the
    control range ends before the law reaches its top. In the yield record (Yield) the
-   search chose codes 3 to 8 for all 200 slow parts and codes 4 to 10 for the 200 fast
+   search chose codes 4 to 6 for all 200 slow parts and codes 5 to 7 for the 200 fast
    parts, and every trimmed part holds the gain rows at its corners. Codes 13 to 15 are
    therefore left out of use at 3.0 V and 85 C, as the datasheet states, and the case no
-   longer stands in signoff/pending. The same mechanism costs parts trimmed to code 8 up to
-   0.85 dB of gain span at slow_hot against code 5.
+   longer stands in signoff/pending.
 
 Offset
 ------

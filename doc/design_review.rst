@@ -27,7 +27,7 @@ beside the locked ones.
        but not its level.
      - gain bench rows gain_low and gain_high at every corner. ``make codes`` records
        the gain at all 16 codes at every corner (Recorded runs). The lowest gain moves by
-       1.4 to 1.9 dB over the codes. At slow_hot codes 13 to 15 keep the highest gain
+       1.4 to 2.0 dB over the codes. At slow_hot codes 13 to 15 keep the highest gain
        below 15 dB. The search never returned them over 200 seeds at each process (Yield),
        so the datasheet marks them as not for use at 3.0 V and 85 C, and they are not
        pending (Design notes, Top codes at low supply).
@@ -332,3 +332,58 @@ results.
        corner slow_hot_high (ss, 3.6 V, 85 C, worst-case passives).
      - own row pm_converter at the five corners. ``make crossings`` runs the loop bench at
        every process at both ends of supply and temperature (Recorded runs).
+
+Review of the repairs
+---------------------
+
+The landing that repaired rows 23 to 30 was read and rerun, with the trim search on a 1 mV
+grid, the power at fixed codes and CI held to two cores. Rows 31 to 33 came from that
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The trim search swept vc in 10 mV steps, about 0.18 dB of the law, and the windows'
+       ends snapped to grid points. The range is broad at the top of the code range, so
+       the grid picked the code: 8 at tt and 7 at the slow corners, where a 1 mV grid's
+       best is 5, and 3 to 10 over 30 seeds at tt. Because I_B is 25 I0, the code sets the
+       power, 4.51 mW at code 5 against 5.15 mW at code 8 at tt.
+     - serious
+     - The search sweeps vc from 1 V in 40 mV steps, places the turn-on from the samples
+       above the floor, carries the curve on a spline and places each window's ends
+       between the steps by bisection (Design notes, Trim search picked its code by the vc
+       grid). It takes less than half the former search's time.
+     - unit tests of ``window.resolved``: a curve with a known window on grids offset by a
+       quarter, a half and three quarters of a step, two ranges 0.02 dB apart ranked in
+       either order on each grid, and short, floorless or garbled records refused.
+       ``make search_grid`` (Recorded runs, Trim search on a fine grid): the pick is the
+       1 mV grid's best code at all five corners. Own row power_mismatch (10 seeds at tt,
+       each at its own code, at most 6 mW).
+   * - 32
+     - Figures that moved with the code stayed as they were: the noise and power in
+       signoff/pending and the design notes, the README's table and the converter's area
+       came from earlier runs, and the yield record predated the converter's repairs and
+       its own-I0 gain cells.
+     - minor
+     - Every quoted figure is taken from the final CI run and names it. ``make yield``,
+       ``make codes``, ``make crossings`` and ``make search_grid`` were run again on the
+       final circuits.
+     - the README's results table and doc/characteristics.rst, both generated from that
+       run's values; doc/yield.rst and doc/crossings.rst as regenerated.
+   * - 33
+     - CI used 183 CPU-minutes on 8 cores and 233 when held to two, past the 120 minutes
+       that CI allows on a two-core machine.
+     - serious
+     - The search at less than half its time, itl2 at 12 in the decks that solve many
+       operating points, the gain bench's points placed where its window's ends and the
+       clamp corner lie, the function bench's transient step no longer held at its print
+       step, and 5 ns steps in the power bench (Design notes, CI over 140 CPU-minutes).
+       Every row, corner and sample count is unchanged.
+     - the user time of ``time .ci/run``, named in the README with the wall time.
