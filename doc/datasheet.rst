@@ -85,8 +85,8 @@ Pins
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of commit 075e0f6 (``.ci/run`` in a clean clone
-with an empty HOME, 1583 s on 8 cores), and the table is generated from that run's values
+Every figure below comes from the CI run of commit a8f8299 (``.ci/run`` in a clean clone
+with an empty HOME, 900 s on 8 cores), and the table is generated from that run's values
 by ``scripts/characteristics.py``. Figures marked "extracted converter, schematic
 elsewhere" come from the whole circuit or a bench around the converter, with the converter
 simulated from its extracted layout and every other block from its schematic with
@@ -104,8 +104,9 @@ Supply power
 ------------
 
 The specification holds the supply power to 6 mW at tt, where the trimmed part draws
-5.15 mW at the worse of minimum and maximum gain. The power rises with the trim code,
-because I_B and the steering tail follow I0, and with the supply. At code 15, maximum gain
+4.51 mW at the worse of minimum and maximum gain, and 10 mismatch samples, each at its
+own trimmed code, draw 4.37 to 4.74 mW (own row power_mismatch). The power rises with the
+trim code, because I_B and the steering tail follow I0, and with the supply. At code 15, maximum gain
 and 3.6 V the core draws 7.25 to 7.43 mW over the three processes at -40 and 85 C (own row
 power_top, at most 8 mW, same CI run). The chip's supply must be sized for that figure.
 
@@ -146,9 +147,9 @@ the slow corners, 6 at fast_cold, Recorded runs, Trim search on a fine grid):
 .. image:: curves/trim.png
 
 Because I_B and the steering tail follow I0, the code sets the core's current, and the
-code matters more for the power than for the range. The search returned these codes over
-the mismatch samples of the CI run, with the supply power of the power row's samples at
-each code:
+code matters more for the power than for the range. Over the mismatch samples of the CI
+run named above, the search returned the codes below, and the samples of the own row
+power_mismatch drew the power given beside each code:
 
 .. include:: trim_codes.rst
 
@@ -182,22 +183,22 @@ the input through its fitted terms:
      - model (nV/rtHz)
      - transistors (nV/rtHz)
    * - tt
-     - 27.34
-     - 27.35
+     - 25.35
+     - 25.35
    * - slow_cold
-     - 27.10
-     - 27.10
+     - 25.53
+     - 25.53
    * - slow_hot
-     - 29.97
-     - 29.97
+     - 28.51
+     - 28.51
    * - fast_cold
      - 22.77
      - 22.77
    * - slow_hot_high
-     - 30.13
-     - 30.13
+     - 28.71
+     - 28.72
 
-The model figures are from the model bench of the CI run of commit 075e0f6. The
+The model figures are from the model bench of the CI run of commit a8f8299. The
 transistor figure at tt is the noise bench of the same run, and the other four come from
 the noise bench run at those corners outside CI on the same circuits (``signoff sim
 signoff/rocvga.toml noise --corner slow_cold,slow_hot,fast_cold,slow_hot_high --samples 0``).
@@ -211,16 +212,16 @@ Input common mode
 
 Every bench drives the inputs at a common mode of 1.3 V through 100 ohm per side. The
 gain and thd_headroom benches were also run at slow_cold, where the V-I stage has the
-least headroom, with the common mode at 1.2 and at 1.4 V, in copies of the decks (the
-steps of ``make input_cm``, outside CI). The gain span was 20.24 dB and the lowest gain
--2.214 and -2.215 dB, and the THD at 200 mVpp input, minimum gain and code 3 was
--47.4 dB at both levels. The other corners were not run at those levels.
+least headroom, with the common mode at 1.2 and at 1.4 V, in copies of the decks (``make
+input_cm`` at commit a8f8299, outside CI). The gain span was 20.54 dB at both levels and
+the lowest gain -2.455 and -2.453 dB, and the THD at 200 mVpp input, minimum gain and
+code 3 was -47.08 dB at both levels. The other corners were not run at those levels.
 
 Rows not met
 ------------
 
 The stretch row on input-referred noise, 20 nV/rtHz or less at 10 MHz and maximum gain,
-is missed at 27.3 nV/rtHz at tt, at the trimmed code 8. Four recorded attempts (Design
+is missed at 25.4 nV/rtHz at tt, at the trimmed code 5. Four recorded attempts (Design
 notes, Noise) lowered it from 46.6 nV/rtHz. One of them met the row at 19.86 nV/rtHz by
 scaling the gain cell's currents by 1.72, at 5.76 mW at tt, and it was not kept, because the
 AGC mode needs the power. The row gates nothing.

@@ -284,8 +284,8 @@ Trim search picked its code by the vc grid
    fell on grid points. The range is smooth in the code and broad at its top (on a 1 mV
    grid at tt, codes 4 to 8 lie within 0.05 dB of each other), so the snapping chose the
    code: 8 at tt and 7 at the slow corners, where the fine grid's best is 5. Because I_B
-   is 25 I0, the code also sets the core's current, 4.51 mW at code 5 against 5.15 mW at
-   code 8 at tt. The current is flat below the converter's turn-on, turns on within 2 to
+   is 25 I0, the code also sets the core's current at tt: 4.51 mW at code 5 in the CI run
+   of commit a8f8299 against 5.15 mW at code 8 in that of commit 075e0f6. The current is flat below the converter's turn-on, turns on within 2 to
    3 mV, and is smooth above it, so the search now sweeps vc from 1 V in 40 mV steps,
    places the turn-on where the cubic through the first four samples above the floor meets
    the floor, carries the curve above it on a spline, and finds each window's ends by
@@ -594,11 +594,13 @@ beside those of the first cut and of the first attempt:
 The rest is the quad and R_deg, whose parts fall only with the current of the whole gain
 cell. The stretch row is missed at 25.4 nV/rtHz at tt (``signoff sim signoff/rocvga.toml
 noise_devices noise --corner tt --samples 0`` on the kept design) after the three attempts
-above and the one before them, and it stands in signoff/pending. The converter's later
-repairs (Converter) moved the code that the search picks at tt from 5 to 8. A higher code
-raises I0, I_B and I_T together at the same R_deg, so the quad's noise at the input grows
-as the square root of I0, and the CI run of commit 075e0f6 gives 27.3 nV/rtHz at code 8. Meeting it takes the
-scaled gain cell's 1.3 mW, which the power row cannot spare beside the AGC mode.
+above and the one before them, and it stands in signoff/pending. A higher code raises I0,
+I_B and I_T together at the same R_deg, so the quad's noise at the input grows as the
+square root of I0. While the search's grid picked code 8 at tt, the CI run of commit
+075e0f6 gave 27.3 nV/rtHz. With the search resolved (Integration, Trim search picked its
+code by the vc grid) the code is 5 again, and the CI run of commit a8f8299 gives
+25.4 nV/rtHz. Meeting the row takes the scaled gain cell's 1.3 mW, which the power row
+cannot spare beside the AGC mode.
 
 Behavioural model
 -----------------
