@@ -4,9 +4,7 @@ rocvga loop gains at minimum, middle and maximum gain after trim
 .param trim_code = 8
 .param vin_cm = 1.3
 
-* gmin stepping widens its steps only after one that took at most itl2 / 4 iterations.
-* At 12 an operating point of the core takes 480 to 720 iterations at the corners,
-* against 860 to 1190 at the default of 50 and up to 2180 at 10.
+* short gmin steps, as in the gain bench
 .option itl2=12
 
 xdut vdd 0 iref vc code3 code2 code1 code0 inp inn outp outn vga_core

@@ -156,7 +156,7 @@ power_mismatch drew the power given beside each code:
 In the yield record (Yield), 200 fixed mismatch seeds were trimmed at each process, and
 the search chose codes 4 to 7. Every part held the converter and gain rows at its corners.
 The same parts at the fixed code 5, which the nominal tt part picks, came within 0.07 dB of
-their trimmed converter range at every corner, and within 0.29 dB of their trimmed gain
+their trimmed converter range at every corner, and within 0.27 dB of their trimmed gain
 span. Because the gain is a ratio to I0, the code moves the law along vc but hardly
 changes its shape. A higher code moves the law right, so at 3.0 V and 85 C the supply
 ends vc before the top of the law: codes 13 to 15 give a highest gain of only 14.1 to

@@ -17,38 +17,39 @@ class Window:
     error: float
 
 
-def _hull(x, y, upper):
-    sign = -1.0 if upper else 1.0
-    chain = []
-    for point in zip(x, sign * y):
-        while len(chain) >= 2:
-            (x0, y0), (x1, y1) = chain[-2], chain[-1]
-            if (x1 - x0) * (point[1] - y0) - (y1 - y0) * (point[0] - x0) > 0:
-                break
-            chain.pop()
-        chain.append(point)
-    return [(px, sign * py) for px, py in chain]
-
-
 def minimax_line(x, y):
     """Offset, slope and error of the straight line with the least largest vertical distance
-    to every point (x ascending)."""
+    to every point (x ascending), by the exchange method: three reference points with equal
+    alternating error, swapped for the worst point until none lies farther out."""
     x = np.asarray(x, float)
     y = np.asarray(y, float)
     if len(x) < 2:
         return (float(y[0]) if len(y) else 0.0), 0.0, 0.0
-    best = (np.inf, 0.0, 0.0)
-    for upper in (False, True):
-        chain = _hull(x, y, upper)
-        for (x0, y0), (x1, y1) in zip(chain, chain[1:]):
-            slope = (y1 - y0) / (x1 - x0)
-            residual = y - (y0 + slope * (x - x0))
-            width = -residual.min() if upper else residual.max()
-            if width < best[0]:
-                # the line runs midway between the hull edge and the farthest point
-                shift = -width / 2 if upper else width / 2
-                best = (width, y0 - slope * x0 + shift, slope)
-    return best[1], best[2], best[0] / 2
+    if len(x) == 2:
+        slope = (y[1] - y[0]) / (x[1] - x[0])
+        return float(y[0] - slope * x[0]), float(slope), 0.0
+    reference = [0, len(x) // 2, len(x) - 1]
+    for _ in range(4 * len(x)):
+        # y = offset + slope x + (-1)^k level at the three reference points
+        offset, slope, level = np.linalg.solve(np.column_stack([np.ones(3), x[reference], [1.0, -1.0, 1.0]]),
+                                               y[reference])
+        residual = y - offset - slope * x
+        worst = int(np.argmax(np.abs(residual)))
+        if worst in reference or abs(residual[worst]) <= abs(level) * (1 + 1e-9) + 1e-12:
+            return float(offset), float(slope), float(abs(residual[worst]))
+        reference = _exchange(reference, worst, np.sign(residual[worst]), np.sign(residual[reference]))
+    raise ValueError("the exchange method did not settle")
+
+
+def _exchange(reference, worst, sign, signs):
+    first, middle, last = reference
+    if worst < first:
+        return [worst, middle, last] if sign == signs[0] else [worst, first, middle]
+    if worst > last:
+        return [first, middle, worst] if sign == signs[2] else [middle, last, worst]
+    if worst < middle:
+        return [worst, middle, last] if sign == signs[0] else [first, worst, last]
+    return [first, worst, last] if sign == signs[1] else [first, middle, worst]
 
 
 def minimax_error(x, y):
@@ -104,37 +105,12 @@ COARSE_V = 0.01
 SAME_DB = 1e-9
 
 
-def chebyshev_error(x, y):
-    """Half the least vertical width of a strip that holds every point, by the exchange method:
-    three reference points with equal alternating error, swapped for the worst point until none
-    lies farther out."""
-    x = np.asarray(x, float)
-    y = np.asarray(y, float)
-    if len(x) < 3:
-        return 0.0
-    reference = [0, len(x) // 2, len(x) - 1]
-    level = 0.0
-    for _ in range(4 * len(x)):
-        rx, ry = x[reference], y[reference]
-        # y = offset + slope x + (-1)^k level at the three reference points
-        offset, slope, level = np.linalg.solve(np.column_stack([np.ones(3), rx, [1.0, -1.0, 1.0]]), ry)
-        residual = y - offset - slope * x
-        worst = int(np.argmax(np.abs(residual)))
-        if worst in reference or abs(residual[worst]) <= abs(level) * (1 + 1e-9) + 1e-12:
-            return float(abs(residual[worst]))
-        reference = _exchange(reference, worst, np.sign(residual[worst]), np.sign(residual[reference]))
-    raise ValueError("the exchange method did not settle")
-
-
-def _exchange(reference, worst, sign, signs):
-    first, middle, last = reference
-    if worst < first:
-        return [worst, middle, last] if sign == signs[0] else [worst, first, middle]
-    if worst > last:
-        return [first, middle, worst] if sign == signs[2] else [middle, last, worst]
-    if worst < middle:
-        return [worst, middle, last] if sign == signs[0] else [first, worst, last]
-    return [first, worst, last] if sign == signs[1] else [first, middle, worst]
+def _leaves_floor(y, flat=FLAT_DB):
+    """The first sample more than flat above the record's first, after two on the floor."""
+    above = np.nonzero(y - y[0] > flat)[0]
+    if len(above) == 0 or above[0] < 2:
+        raise ValueError("the record must hold two samples on its floor before it turns on")
+    return int(above[0])
 
 
 def turn_on(x, y, flat=FLAT_DB):
@@ -146,10 +122,7 @@ def turn_on(x, y, flat=FLAT_DB):
     floor but ahead of the turn-on, off the rise. The rise is first fitted from the second
     sample above the floor; where that fit meets the floor beyond the first sample, the first
     sample is left out, and otherwise it is taken into the fit."""
-    above = np.nonzero(y - y[0] > flat)[0]
-    if len(above) == 0 or above[0] < 2:
-        raise ValueError("the record must hold two samples on its floor before it turns on")
-    first = int(above[0])
+    first = _leaves_floor(y, flat)
     if len(x) - first < 5:
         raise ValueError("the record must hold five samples above its turn-on")
     low = x[first - 1] - (x[first] - x[first - 1])
@@ -206,10 +179,7 @@ class _Curve:
 
     def __init__(self, x, y, as_sampled=False, fine=FINE_V):
         if as_sampled:
-            above = np.nonzero(y - y[0] > FLAT_DB)[0]
-            if len(above) == 0 or above[0] < 2:
-                raise ValueError("the record must hold two samples on its floor before it turns on")
-            self.x, self.y, self.knee = x, y, x[above[0] - 1]
+            self.x, self.y, self.knee = x, y, x[_leaves_floor(y) - 1]
             return
         first, knee, slope = turn_on(x, y)
         self.knee = knee
@@ -232,7 +202,7 @@ class _Curve:
                 np.concatenate([[self.at(start)], self.y[inside], [self.at(end)]]))
 
     def error(self, start, end):
-        return chebyshev_error(*self.part(start, end))
+        return minimax_error(*self.part(start, end))
 
 
 def _reach(curve, start, tolerance, hint):

@@ -166,8 +166,8 @@ def figures(path, stage):
     """Converter range, gain span and lowest gain of one part at its trimmed and at the fixed code.
 
     The gain law takes the part's own gain cell, run at the I0 of the same code. The converter
-    range is taken on the converter's 10 mV sweep, as the converter bench takes it, and the gain
-    law on every second point, the gain bench's 20 mV step."""
+    range and the gain law are both taken on the converter's 10 mV sweep; the gain bench
+    measures its law in 5 mV steps near the window's ends."""
     entry = json.loads(path.read_text())
     if "error" in entry:
         raise spice.SimulationError(entry["error"])
@@ -176,7 +176,7 @@ def figures(path, stage):
         converter = model.Converter(np.asarray(entry[kind]["vc"]), np.asarray(entry[kind]["iexp"]),
                                     entry[kind]["i0"])
         cell = gain_cell(entry[kind]["gain_cell"])
-        vc = converter.vc[::2]
+        vc = converter.vc
         span = window.widest(vc, model.gain_db(converter, cell, stage, vc), model.LAW_DB)
         found[kind] = {"range_db": window.resolved_exponential(converter.vc, converter.iexp,
                                                                trim.TOLERANCE_DB).span,

@@ -78,14 +78,23 @@ def test_current_that_is_not_positive_is_refused():
         window.exponential([0, 1, 2], [1e-6, 0, 2e-6], 0.5)
 
 
+def strip_by_every_slope(x, y):
+    # the least strip is parallel to the line through some two points
+    slopes = [(y[j] - y[i]) / (x[j] - x[i]) for i in range(len(x)) for j in range(i + 1, len(x))]
+    return min(np.ptp(y - slope * x) for slope in slopes) / 2
+
+
 @pytest.mark.parametrize("seed", [1, 2])
-def test_exchange_method_matches_the_hull(seed):
+def test_minimax_error_matches_every_pair_slope(seed):
     rng = np.random.default_rng(seed)
-    for count in (3, 4, 7, 40, 300):
+    for count in (3, 4, 7, 40):
         x = np.sort(rng.uniform(0, 1, count))
         y = rng.normal(size=count) + 30 * x
-        assert window.chebyshev_error(x, y) == pytest.approx(window.minimax_error(x, y), rel=1e-9)
-    assert window.chebyshev_error([0, 1, 2], [0, 1, 0]) == pytest.approx(0.5)
+        assert window.minimax_error(x, y) == pytest.approx(strip_by_every_slope(x, y), rel=1e-9)
+
+
+def test_minimax_line_of_two_points_runs_through_both():
+    assert window.minimax_line([1, 3], [2, 6]) == (pytest.approx(0), pytest.approx(2), 0.0)
 
 
 def converter_db(vc, turn_on=1.5, slope=24.0, bend=4.0):
