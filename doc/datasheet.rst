@@ -85,8 +85,8 @@ Pins
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the CI run of commit a8f8299 (``.ci/run`` in a clean clone
-with an empty HOME, 900 s on 8 cores), and the table is generated from that run's values
+Every figure below comes from the CI run of commit e5ddf3d (``.ci/run`` in a clean clone
+with an empty HOME, 952 s on 8 cores), and the table is generated from that run's values
 by ``scripts/characteristics.py``. Figures marked "extracted converter, schematic
 elsewhere" come from the whole circuit or a bench around the converter, with the converter
 simulated from its extracted layout and every other block from its schematic with
@@ -198,7 +198,7 @@ the input through its fitted terms:
      - 28.71
      - 28.72
 
-The model figures are from the model bench of the CI run of commit a8f8299. The
+The model figures are from the model bench of the CI run of commit e5ddf3d. The
 transistor figure at tt is the noise bench of the same run, and the other four come from
 the noise bench run at those corners outside CI on the same circuits (``signoff sim
 signoff/rocvga.toml noise --corner slow_cold,slow_hot,fast_cold,slow_hot_high --samples 0``).

@@ -285,8 +285,9 @@ Trim search picked its code by the vc grid
    grid at tt, codes 4 to 8 lie within 0.05 dB of each other), so the snapping chose the
    code: 8 at tt and 7 at the slow corners, where the fine grid's best is 5. Because I_B
    is 25 I0, the code also sets the core's current at tt: 4.51 mW at code 5 in the CI run
-   of commit a8f8299 against 5.15 mW at code 8 in that of commit 075e0f6. The current is flat below the converter's turn-on, turns on within 2 to
-   3 mV, and is smooth above it, so the search now sweeps vc from 1 V in 40 mV steps,
+   of commit e5ddf3d against 5.15 mW at code 8 in that of commit 075e0f6. The current is
+   flat below the converter's turn-on, turns on within 2 to 3 mV, and is smooth above it,
+   so the search now sweeps vc from 1 V in 40 mV steps,
    places the turn-on where the cubic through the first four samples above the floor meets
    the floor, carries the curve above it on a spline, and finds each window's ends by
    bisection on that curve to 10 uV (``window.resolved``). Against 1 mV sweeps of the same
@@ -598,7 +599,7 @@ above and the one before them, and it stands in signoff/pending. A higher code r
 I_B and I_T together at the same R_deg, so the quad's noise at the input grows as the
 square root of I0. While the search's grid picked code 8 at tt, the CI run of commit
 075e0f6 gave 27.3 nV/rtHz. With the search resolved (Integration, Trim search picked its
-code by the vc grid) the code is 5 again, and the CI run of commit a8f8299 gives
+code by the vc grid) the code is 5 again, and the CI run of commit e5ddf3d gives
 25.4 nV/rtHz. Meeting the row takes the scaled gain cell's 1.3 mW, which the power row
 cannot spare beside the AGC mode.
 

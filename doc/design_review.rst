@@ -355,7 +355,7 @@ review.
        the grid picked the code: 8 at tt and 7 at the slow corners, where a 1 mV grid's
        best is 5, and 3 to 10 over 30 seeds at tt. Because I_B is 25 I0, the code sets the
        power, 4.51 mW at code 5 against 5.15 mW at code 8 at tt (CI runs of commits
-       a8f8299 and 075e0f6).
+       e5ddf3d and 075e0f6).
      - serious
      - The search sweeps vc from 1 V in 40 mV steps, places the turn-on from the samples
        above the floor, carries the curve on a spline and places each window's ends
